@@ -1,0 +1,62 @@
+# kodyn
+
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python3.12
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+UV := $(VENV)/bin/uv
+export UV_CACHE_DIR := $(CURDIR)/.uv-cache
+export UV_PYTHON_DOWNLOADS := never
+export PYTHONPATH := $(CURDIR)
+CELLS := INV_X4 TAP FILL
+CELL ?=
+
+# Run a step and print its wall time
+define timed
+	@start=$$(date +%s); $(1); status=$$?; echo "time: $@ $$(( $$(date +%s) - start )) s"; exit $$status
+endef
+
+.PHONY: all venv cells lef views extract check test signoff pending cell clean
+
+all: cells lef extract
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	@test -x $(PYTHON312) || { echo "venv: no Python 3.12 at $(PYTHON312); set PYTHON312"; exit 1; }
+	$(call timed,$(PYTHON312) -m venv $(VENV) \
+	  && $(VENV)/bin/pip install --quiet --disable-pip-version-check uv \
+	  && $(UV) pip install --quiet --python $(PYTHON) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf pytest \
+	  && $(UV) pip install --quiet --python $(PYTHON) --no-deps ihp-gdsfactory==2.0.1 \
+	  && touch $@)
+
+cells: venv
+	$(call timed,$(PYTHON) -m kodyn.build $(CELLS))
+
+cell: venv
+	$(PYTHON) -m kodyn.build $(CELL)
+	$(PYTHON) -m kodyn.lef $(CELL)
+
+lef: cells
+	$(call timed,$(PYTHON) -m kodyn.lef $(CELLS))
+
+# Copy rebuilt views over the committed ones
+views: lef
+	cp build/lef/*.lef lef/
+
+extract: cells
+	$(call timed,signoff extract signoff/kodyn.toml $(CELLS))
+
+test: venv
+	$(call timed,$(PYTHON) -m pytest -v tests)
+
+signoff: all
+	$(call timed,signoff run signoff/kodyn.toml)
+
+pending:
+	@echo "Open rows in signoff/pending:"
+	@cat signoff/pending
+
+check: all test signoff pending
+
+clean:
+	rm -rf build

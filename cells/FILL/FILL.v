@@ -1,0 +1,6 @@
+// FILL functional model
+
+`timescale 1ns / 1ps
+
+module FILL ();
+endmodule

@@ -1,0 +1,10 @@
+// INV_X4 functional model
+
+`timescale 1ns / 1ps
+
+module INV_X4 (A, Y);
+  input A;
+  output Y;
+
+  not (Y, A);
+endmodule

@@ -1,0 +1,5 @@
+* TAP schematic
+
+.SUBCKT TAP VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS TAP

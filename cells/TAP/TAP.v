@@ -1,0 +1,6 @@
+// TAP functional model
+
+`timescale 1ns / 1ps
+
+module TAP ();
+endmodule

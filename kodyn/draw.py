@@ -1,0 +1,86 @@
+"""Drawing on the kodyn template."""
+
+import gdsfactory as gf
+import klayout.db as db
+
+from kodyn import devices, rules, template
+from kodyn.layers import LAYERS
+from kodyn.template import Box
+
+DBU = 0.001
+
+
+def to_dbu(value: float) -> int:
+    return round(value / DBU)
+
+
+def dbox(box: Box) -> db.Box:
+    return db.Box(to_dbu(box.left), to_dbu(box.bottom), to_dbu(box.right), to_dbu(box.top))
+
+
+class Cell:
+    """A gdsfactory component drawn on the template, with its pins."""
+
+    def __init__(self, component: gf.Component, width: float):
+        self.component = component
+        self.width = width
+        self.pins: dict[str, list[Box]] = {}
+        template.check_width(width)
+
+    def region(self, layer: str, region: db.Region) -> None:
+        index = self.component.kcl.layer(*LAYERS[layer])
+        self.component.shapes(index).insert(region)
+
+    def box(self, layer: str, box: Box) -> None:
+        self.region(layer, db.Region(dbox(box)))
+
+    def device(self, name: str, x: float, y: float, **parameters: str) -> dict[str, db.Region]:
+        """Place a PCell's shapes with its Activ's lower left corner at (x, y)."""
+        drawn = devices.shapes(name, **parameters)
+        corner = drawn["Activ"].bbox().p1
+        shift = db.Trans(to_dbu(x) - corner.x, to_dbu(y) - corner.y)
+        placed = {layer: region.transformed(shift) for layer, region in drawn.items()}
+        for layer, region in placed.items():
+            self.region(layer, region)
+        return placed
+
+    def label(self, net: str, layer: str, x: float, y: float) -> None:
+        index = self.component.kcl.layer(*LAYERS[layer + "text"])
+        self.component.shapes(index).insert(db.Text(net, to_dbu(x), to_dbu(y)))
+
+    def pin(self, net: str, box: Box, layer: str = "Metal1") -> None:
+        """Draw a pin shape and label it at its centre."""
+        self.box(layer, box)
+        self.box(layer + "pin", box)
+        self.pins.setdefault(net, []).append(box)
+        if len(self.pins[net]) == 1:
+            self.label(net, layer, (box.left + box.right) / 2, (box.bottom + box.top) / 2)
+
+    def frame(self, wells: bool = True, implant: bool = True) -> None:
+        """Draw the outline, the rails and the template's well and implant."""
+        self.box("prBoundary", template.outline(self.width))
+        for net in ["VSS", "VDD"]:
+            self.pin(net, template.rail(self.width, net))
+        if wells:
+            self.box("NWell", template.nwell(self.width))
+        if implant:
+            self.box("pSD", template.psd(self.width))
+
+
+def via1_landing(x: float, y: float, horizontal: bool = True) -> Box:
+    """Metal1 that takes a Via1 at a track crossing, end caps along the wire."""
+    along = rules.VIA1_SIZE / 2 + rules.VIA1_ENDCAP
+    across = rules.VIA1_SIZE / 2 + rules.VIA1_ENCLOSURE
+    if horizontal:
+        return Box(template.snap(x - along), template.snap(y - across), template.snap(x + along), template.snap(y + across))
+    return Box(template.snap(x - across), template.snap(y - along), template.snap(x + across), template.snap(y + along))
+
+
+def bbox(region: db.Region) -> Box:
+    box = region.bbox()
+    return Box(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
+
+
+def columns(region: db.Region) -> list[Box]:
+    """Metal1 strips of a device, left to right."""
+    return sorted((bbox(db.Region(polygon)) for polygon in region.each_merged()), key=lambda box: box.left)

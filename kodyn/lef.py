@@ -1,0 +1,269 @@
+"""LEF writer."""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from kodyn import rules, template
+from kodyn.layers import LAYERS, METALS
+
+ROOT = Path(__file__).resolve().parent.parent
+DBU = 0.001
+
+CLASSES = {"TAP": "CORE WELLTAP", "FILL": "CORE SPACER"}
+POWER = {"VDD": "POWER", "VSS": "GROUND"}
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+# Pin layers: signals on Metal1, the bias on its reserved Metal3 track
+BIAS_PINS = {"VREF"}
+
+
+class LefError(Exception):
+    pass
+
+
+@dataclass
+class Port:
+    name: str
+    direction: str
+    layer: str = "Metal1"
+    region: db.Region = field(default_factory=db.Region)
+
+
+def read_schematic(path: Path, cell: str) -> list[Port]:
+    """Return the ports of a CDL subcircuit in order, with their directions."""
+    if not path.is_file():
+        raise LefError(f"no schematic {path}")
+    text = path.read_text()
+    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise LefError(f"{path} has no .SUBCKT {cell}")
+    names = match.group(1).split()
+    info = re.search(r"^\*\.PININFO\s+(.*)$", text[match.end():], re.MULTILINE)
+    if info is None:
+        raise LefError(f"{path} has no *.PININFO line for {cell}")
+    directions = {}
+    for item in info.group(1).split():
+        name, _, kind = item.partition(":")
+        if kind not in DIRECTIONS:
+            raise LefError(f"{path}: pin {item} has no direction I, O or B")
+        directions[name] = DIRECTIONS[kind]
+    if set(directions) != set(names):
+        raise LefError(f"{path}: *.PININFO names {sorted(directions)} but .SUBCKT has {sorted(names)}")
+    return [Port(name, directions[name], "Metal3" if name in BIAS_PINS else "Metal1") for name in names]
+
+
+def read_layout(path: Path, cell: str) -> tuple[db.Layout, db.Cell]:
+    if not path.is_file():
+        raise LefError(f"no layout {path}")
+    layout = db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LefError(f"{path} has {len(tops)} top cells, expected one")
+    if tops[0].name != cell:
+        raise LefError(f"{path} top cell is {tops[0].name}, expected {cell}")
+    if abs(layout.dbu - DBU) > 1e-9:
+        raise LefError(f"{path} has a database unit of {layout.dbu} um, expected {DBU}")
+    return layout, tops[0]
+
+
+def region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def labels(layout: db.Layout, cell: db.Cell, layer: str) -> dict[str, list[db.Point]]:
+    found: dict[str, list[db.Point]] = {}
+    index = layout.find_layer(*LAYERS[layer + "text"])
+    if index is None:
+        return found
+    for shape in cell.shapes(index).each():
+        if shape.is_text():
+            found.setdefault(shape.text.string, []).append(shape.text.trans.disp.to_p())
+    return found
+
+
+def to_dbu(value: float) -> int:
+    return round(value / DBU)
+
+
+def outline(layout: db.Layout, cell: db.Cell, name: str) -> db.Box:
+    boundary = region(layout, cell, "prBoundary")
+    if boundary.count() != 1 or not boundary.is_box():
+        raise LefError(f"{name} needs exactly one prBoundary rectangle")
+    box = boundary.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{name} outline starts at {box.p1}, expected the origin")
+    try:
+        template.check_width(box.width() * DBU)
+    except ValueError as error:
+        raise LefError(f"{name}: {error}") from error
+    if box.height() != to_dbu(template.HEIGHT):
+        raise LefError(f"{name} is {box.height() * DBU} um high, expected {template.HEIGHT}")
+    return box
+
+
+def landing(x: float, y: float, horizontal: bool) -> db.Box:
+    along = rules.VIA1_SIZE / 2 + rules.VIA1_ENDCAP
+    across = rules.VIA1_SIZE / 2 + rules.VIA1_ENCLOSURE
+    dx, dy = (along, across) if horizontal else (across, along)
+    return db.Box(to_dbu(x - dx), to_dbu(y - dy), to_dbu(x + dx), to_dbu(y + dy))
+
+
+def has_access(pin: db.Region, width: float) -> bool:
+    """True where a Via1 landing fits the pin at a Metal1 and Metal2 track crossing."""
+    for x in template.vertical_tracks(width):
+        for index in range(1, template.TRACKS):
+            y = template.horizontal_track(index)
+            for horizontal in (True, False):
+                if (db.Region(landing(x, y, horizontal)) - pin).is_empty():
+                    return True
+    return False
+
+
+def collect(layout: db.Layout, cell: db.Cell, name: str, ports: list[Port], width: float) -> db.Region:
+    """Fill each port's region and return all pin metal."""
+    metals = {layer: region(layout, cell, layer) for layer in METALS}
+    texts = {layer: labels(layout, cell, layer) for layer in METALS}
+    pin_metal = db.Region()
+    for port in ports:
+        points = texts[port.layer].get(port.name, [])
+        if not points:
+            elsewhere = [layer for layer in METALS if port.name in texts[layer]]
+            where = f", found on {', '.join(elsewhere)}" if elsewhere else ""
+            raise LefError(f"{name}: pin {port.name} has no label on {port.layer}{where}")
+        for point in points:
+            touched = metals[port.layer].interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+            if touched.is_empty():
+                raise LefError(f"{name}: label {port.name} at {point} is on no {port.layer}")
+            port.region += touched
+        port.region.merge()
+        if port.name in POWER:
+            rail = template.rail(width, port.name)
+            box = db.Box(to_dbu(rail.left), to_dbu(rail.bottom), to_dbu(rail.right), to_dbu(rail.top))
+            if not (db.Region(box) - port.region).is_empty():
+                raise LefError(f"{name}: {port.name} does not cover its rail")
+        elif port.name in BIAS_PINS:
+            y = to_dbu(template.vref_y())
+            if not port.region.interacting(db.Region(db.Box(0, y, to_dbu(width), y))):
+                raise LefError(f"{name}: {port.name} is off its reserved Metal3 track")
+        elif not has_access(port.region, width):
+            raise LefError(f"{name}: pin {port.name} covers no Via1 landing on a track crossing")
+        pin_metal += port.region
+    known = {port.name for port in ports}
+    for layer, found in texts.items():
+        for text in found:
+            if text not in known:
+                raise LefError(f"{name}: label {text} on {layer} is not a schematic port")
+    return pin_metal
+
+
+def rectangles(region: db.Region) -> list[db.Box]:
+    boxes = []
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            if not piece.is_box():
+                raise LefError(f"non-rectangular metal at {piece.bbox()}")
+            boxes.append(piece.bbox())
+    return sorted(boxes, key=lambda box: (box.bottom, box.left))
+
+
+def number(value: int) -> str:
+    return f"{value * DBU:.3f}".rstrip("0").rstrip(".")
+
+
+def rect(box: db.Box) -> str:
+    return f"RECT {number(box.left)} {number(box.bottom)} {number(box.right)} {number(box.top)} ;"
+
+
+def write_macro(name: str, gds: Path, schematic: Path) -> str:
+    layout, cell = read_layout(gds, name)
+    box = outline(layout, cell, name)
+    width = box.width() * DBU
+    ports = read_schematic(schematic, name)
+    pin_metal = collect(layout, cell, name, ports, width)
+
+    lines = [
+        f"MACRO {name}",
+        f"  CLASS {CLASSES.get(name, 'CORE')} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {number(box.width())} BY {number(box.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {template.SITE_NAME} ;",
+    ]
+    for port in ports:
+        use = POWER.get(port.name, "SIGNAL")
+        lines += [f"  PIN {port.name}", f"    DIRECTION {port.direction} ;", f"    USE {use} ;"]
+        if port.name in POWER:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", f"      LAYER {port.layer} ;"]
+        lines += [f"        {rect(piece)}" for piece in rectangles(port.region)]
+        lines += ["    END", f"  END {port.name}"]
+
+    # Cover the remaining metal
+    obstruction = []
+    for layer in METALS:
+        rest = region(layout, cell, layer) - pin_metal
+        if not rest.is_empty():
+            obstruction.append(f"    LAYER {layer} ;")
+            obstruction += [f"      {rect(piece)}" for piece in rectangles(rest)]
+    if obstruction:
+        lines += ["  OBS", *obstruction, "  END"]
+    lines.append(f"END {name}")
+    return "\n".join(lines) + "\n"
+
+
+def header(source: str) -> str:
+    return (
+        f"# Generated by kodyn.lef from {source}. Do not edit.\n"
+        'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+    )
+
+
+def site() -> str:
+    return header("kodyn.template") + (
+        f"SITE {template.SITE_NAME}\n"
+        "  CLASS CORE ;\n"
+        "  SYMMETRY Y ;\n"
+        f"  SIZE {template.SITE_WIDTH:.2f} BY {template.HEIGHT:.2f} ;\n"
+        f"END {template.SITE_NAME}\n\nEND LIBRARY\n"
+    )
+
+
+def write(name: str, gds: Path, schematic: Path, output: Path) -> Path:
+    text = header(f"{name}.gds and {name}.cdl") + write_macro(name, gds, schematic) + "\nEND LIBRARY\n"
+    output.mkdir(parents=True, exist_ok=True)
+    path = output / f"{name}.lef"
+    path.write_text(text)
+    return path
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
+    parser.add_argument("--output", type=Path, default=ROOT / "build" / "lef")
+    arguments = parser.parse_args()
+
+    arguments.output.mkdir(parents=True, exist_ok=True)
+    (arguments.output / f"{template.SITE_NAME}.lef").write_text(site())
+    for name in arguments.cells:
+        try:
+            path = write(name, arguments.gds / f"{name}.gds", ROOT / "cells" / name / f"{name}.cdl", arguments.output)
+        except LefError as error:
+            print(f"lef: {error}", file=sys.stderr)
+            return 1
+        print(f"lef: {name} -> {path}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+# kodyn
+
+kodyn is a cell library for IHP SG13G2 built around the current-comparison domino (CCD) OR gate, together with the hit-detect block that uses it. The cells sit on a template of their own, 12 tracks high, which does not abut the kit's standard cells. Every cell is drawn from Python source with the kit's SG13_dev PCells, checked against a hand-written schematic, and judged by the project's sign-off command.
+
+This first release holds the template, the LEF writer and three cells: INV_X4, TAP and FILL. The CCD and SFLD gates, the replica, the flops and the block follow in later releases. Everything that is not built yet is listed in `signoff/pending`.
+
+## Getting started
+
+You need these tools on the machine:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, logic, Liberty, benches) |
+| KLayout, Magic, Netgen, ngspice 45 | called by `signoff` |
+| Python 3.12 | the virtual environment (set `PYTHON312` if it is not at the default path) |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | PCells, rule decks and models |
+
+Build and check the library from the top folder:
+
+| Command | What it does |
+|---|---|
+| `make` | makes the virtual environment, builds every cell's GDS, writes the LEF views and extracts each cell with `signoff extract` |
+| `make check` | runs `make`, the project's tests and `signoff run signoff/kodyn.toml`, then prints `signoff/pending` |
+| `make cell CELL=INV_X4` | builds one cell and its LEF |
+| `make views` | copies the rebuilt LEF over the committed views in `lef/` |
+
+The virtual environment (`.venv`) and the uv cache (`.uv-cache`) stay inside the work tree, so the build needs nothing from your home folder.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means that the library is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, and no release is cut.
+
+## Cells
+
+| Cell | Function | Sites | Area (um²) | Kit cell | Kit area (um²) | State |
+|---|---|---|---|---|---|---|
+| INV_X4 | `Y = !A` | 4 | 9.68 | sg13g2_inv_4 | 10.89 | drawn, clean in every drawn check; Liberty not characterised yet |
+| TAP | NWell tie to VDD, substrate tie to VSS | 6 | 14.52 | none | | drawn, clean in every drawn check |
+| FILL | rails, NWell and pSD only | 1 | 2.42 | sg13g2_fill_1 | 1.81 | drawn, clean in every drawn check |
+
+The kodyn areas are the figures `CELL.area_um2` of `signoff run signoff/kodyn.toml` in the CI run of 2026-12-20 that added the cells. The kit areas are the `SIZE` of each macro in the kit's `sg13g2_stdcell.lef`.
+
+INV_X4 has the kit's device sizes (4.48 um of pMOS and 2.96 um of nMOS) folded into two fingers, which the taller template allows. It is narrower than sg13g2_inv_4, and its area is 11% smaller. TAP is six sites wide because the kit's ntap1 PCell draws nBuLay around the tie, and rule NBL.b asks for 1.5 um between two such regions. The cell keeps half of that on every side, so that TAP cells may abut each other or stand in flipped rows above one another.
+
+## The template
+
+The module `kodyn/template.py` is the single source of the template's numbers: the height of 12 tracks, the site `kodyn_site`, the rail width, the track grids, the NWell and pSD edges, the keep-outs at the left and right cell edges, the reserved Metal3 track for VREF and the largest TAP pitch. The layout generators, the LEF writer and the tests read it, and none of them repeats a number from it.
+
+Rows are flipped in pairs, so that neighbouring rows share a rail. The NWell and pSD edges are the same in every cell, so cells abut in any order and flip. TAP has no pSD near its NWell tie. The VREF track is the middle one, which is the only track that a flipped row maps onto itself.
+
+You must place a TAP at least every `TAP_PITCH_MAX` along each row. The pitch comes from rule LU.a (20 um from any p+ diffusion in NWell to an NWell tie) with a margin of 5 um on each side of a TAP.
+
+## Layout
+
+Each cell has its own folder `cells/NAME` with its layout source (`NAME.py`), its schematic (`NAME.cdl`) and its Verilog model (`NAME.v`). The layout source is a function that returns a gdsfactory component. Devices come from the kit's SG13_dev PCells, which are drawn in a separate KLayout layout, made static and copied into the cell as flat shapes. Their pin and label layers are dropped, so that only the cell's own labels name nets.
+
+Layer numbers are read from the layer table of ihp-gdsfactory 2.0.1 (its `layers.yaml`). The package itself is not imported, because the import builds every PDK cell (`python -c "from ihp.tech import LAYER"` took 41 s and 44 s on this machine on 2026-12-20). Where the table lacks a layer, the project's own map in `kodyn/layers.py` stands in. At present every layer is found in the table, and a test holds the two maps equal.
+
+The schematic is written by hand and never derived from the layout. Pin directions are taken from its `*.PININFO` line.
+
+## Views
+
+| View | Where | Made by | Committed |
+|---|---|---|---|
+| Schematic (CDL) | `cells/NAME/NAME.cdl` | hand-written | yes |
+| Layout source | `cells/NAME/NAME.py` | hand-written | yes |
+| GDS | `build/gds/NAME.gds` | `kodyn.build` | no |
+| LEF | `lef/NAME.lef`, `lef/kodyn_site.lef` | `kodyn.lef`, from the GDS and the CDL | yes, held equal to the rebuilt files by `signoff` |
+| Verilog | `cells/NAME/NAME.v` | hand-written functional model | yes |
+| Extracted netlist | `build/extracted/NAME.spice` | `signoff extract` | no |
+
+The LEF writer puts every pin on its own net's metal and covers all other metal with OBS. It refuses a layout whose outline is not a whole number of sites or not 12 tracks high, a signal pin that offers no Via1 landing on a track crossing, a rail that does not span the cell, and a label that names no schematic port.
+
+## Sign-off
+
+`signoff/kodyn.toml` configures `signoff` for the library and includes the specification in `signoff/kodyn.limits.toml`. The specification and the list of allowed open rows are locked, and `signoff lock` compares them with the locked copies. `signoff/pending` holds every row, cell, fault and study that is not met or not built yet, each with its reason. A row may leave the list once nothing fails under it.
+
+The design review of the architecture and the cases raised against it are kept in `doc/design_review.rst`.
