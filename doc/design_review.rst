@@ -80,7 +80,7 @@ Two budgets were recomputed and close, namely the reference current against the 
 Second review
 -------------
 
-Two more cases were raised against the plan by reading it, and nothing was simulated for them. Both concern parts that are not built yet, so each rule will be written into the description of its part.
+Two more cases were raised against the plan by reading it, and nothing was simulated for them. Both concern parts that are not built yet, so each rule will be written into the description of its part. Until then, the rule stands in the reason of the open row that the part will close (``vref_ripple`` and ``ung_agree_*``).
 
 .. list-table::
    :header-rows: 1

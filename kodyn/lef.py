@@ -18,7 +18,7 @@ CLASSES = {"TAP": "CORE WELLTAP", "FILL": "CORE SPACER"}
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
-# Pin layers: signals on Metal1, the bias on its reserved Metal3 track
+# Bias pins sit on the reserved Metal3 track
 BIAS_PINS = {"VREF"}
 
 

@@ -37,7 +37,7 @@ def test_rails():
 
 
 def test_tap_pitch_against_latchup():
-    # Hand figure: LU.a 20 um less a 5 um margin, on either side of a TAP
+    # Compare with LU.a, 20 um less a 5 um margin on either side of a TAP
     assert template.TAP_PITCH_MAX == pytest.approx(30.0)
     assert template.TAP_PITCH_MAX / 2 + template.LATCHUP_MARGIN <= template.LATCHUP_DISTANCE
 

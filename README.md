@@ -1,6 +1,6 @@
 # kodyn
 
-kodyn is a cell library for IHP SG13G2 built around the current-comparison domino (CCD) OR gate, together with the hit-detect block that uses it. The cells sit on a template of their own, 12 tracks high, which does not abut the kit's standard cells. Every cell is drawn from Python source with the kit's SG13_dev PCells, checked against a hand-written schematic, and judged by the project's sign-off command.
+kodyn is a cell library for IHP SG13G2 built around the current-comparison domino (CCD) OR gate, together with the hit-detect block that uses it. The cells sit on a template of their own, 12 tracks high, which does not abut the kit's standard cells. Every cell is drawn from Python source with the kit's SG13_dev PCells, checked against a schematic that is kept apart from the layout, and judged by the project's sign-off command.
 
 This first release holds the template, the LEF writer and three cells: INV_X4, TAP and FILL. The CCD and SFLD gates, the replica, the flops and the block follow in later releases. Everything that is not built yet is listed in `signoff/pending`.
 
@@ -54,17 +54,17 @@ Each cell has its own folder `cells/NAME` with its layout source (`NAME.py`), it
 
 Layer numbers are read from the layer table of ihp-gdsfactory 2.0.1 (its `layers.yaml`). The package itself is not imported, because the import builds every PDK cell (`python -c "from ihp.tech import LAYER"` took 41 s and 44 s on this machine on 2026-12-20). Where the table lacks a layer, the project's own map in `kodyn/layers.py` stands in. At present every layer is found in the table, and a test holds the two maps equal.
 
-The schematic is written by hand and never derived from the layout. Pin directions are taken from its `*.PININFO` line.
+The schematic is a source of its own and is never derived from the layout. Pin directions are taken from its `*.PININFO` line.
 
 ## Views
 
 | View | Where | Made by | Committed |
 |---|---|---|---|
-| Schematic (CDL) | `cells/NAME/NAME.cdl` | hand-written | yes |
-| Layout source | `cells/NAME/NAME.py` | hand-written | yes |
+| Schematic (CDL) | `cells/NAME/NAME.cdl` | source, kept apart from the layout | yes |
+| Layout source | `cells/NAME/NAME.py` | source | yes |
 | GDS | `build/gds/NAME.gds` | `kodyn.build` | no |
 | LEF | `lef/NAME.lef`, `lef/kodyn_site.lef` | `kodyn.lef`, from the GDS and the CDL | yes, held equal to the rebuilt files by `signoff` |
-| Verilog | `cells/NAME/NAME.v` | hand-written functional model | yes |
+| Verilog | `cells/NAME/NAME.v` | source, a functional model | yes |
 | Extracted netlist | `build/extracted/NAME.spice` | `signoff extract` | no |
 
 The LEF writer puts every pin on its own net's metal and covers all other metal with OBS. It refuses a layout whose outline is not a whole number of sites or not 12 tracks high, a signal pin that offers no Via1 landing on a track crossing, a rail that does not span the cell, and a label that names no schematic port.
