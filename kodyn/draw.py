@@ -3,7 +3,7 @@
 import gdsfactory as gf
 import klayout.db as db
 
-from kodyn import devices, rules, template
+from kodyn import devices, template
 from kodyn.layers import LAYERS
 from kodyn.template import Box
 
@@ -40,6 +40,12 @@ class Cell:
         corner = drawn["Activ"].bbox().p1
         shift = db.Trans(to_dbu(x) - corner.x, to_dbu(y) - corner.y)
         placed = {layer: region.transformed(shift) for layer, region in drawn.items()}
+
+        # Keep diffusion off the side edges so that any neighbour abuts
+        margin = template.PACTIVE_SIDE_MARGIN if "pSD" in placed else template.ACTIVE_SIDE_MARGIN
+        active = bbox(placed["Activ"])
+        if active.left < margin - 1e-9 or active.right > self.width - margin + 1e-9:
+            raise ValueError(f"{name} diffusion from {active.left} to {active.right} um is within {margin} um of a side edge")
         for layer, region in placed.items():
             self.region(layer, region)
         return placed
@@ -65,15 +71,6 @@ class Cell:
             self.box("NWell", template.nwell(self.width))
         if implant:
             self.box("pSD", template.psd(self.width))
-
-
-def via1_landing(x: float, y: float, horizontal: bool = True) -> Box:
-    """Metal1 that takes a Via1 at a track crossing, end caps along the wire."""
-    along = rules.VIA1_SIZE / 2 + rules.VIA1_ENDCAP
-    across = rules.VIA1_SIZE / 2 + rules.VIA1_ENCLOSURE
-    if horizontal:
-        return Box(template.snap(x - along), template.snap(y - across), template.snap(x + along), template.snap(y + across))
-    return Box(template.snap(x - across), template.snap(y - along), template.snap(x + across), template.snap(y + along))
 
 
 def bbox(region: db.Region) -> Box:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kodyn import rules, template
+from kodyn import template
 from kodyn.layers import LAYERS, METALS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,20 +110,15 @@ def outline(layout: db.Layout, cell: db.Cell, name: str) -> db.Box:
     return box
 
 
-def landing(x: float, y: float, horizontal: bool) -> db.Box:
-    along = rules.VIA1_SIZE / 2 + rules.VIA1_ENDCAP
-    across = rules.VIA1_SIZE / 2 + rules.VIA1_ENCLOSURE
-    dx, dy = (along, across) if horizontal else (across, along)
-    return db.Box(to_dbu(x - dx), to_dbu(y - dy), to_dbu(x + dx), to_dbu(y + dy))
-
-
 def has_access(pin: db.Region, width: float) -> bool:
     """True where a Via1 landing fits the pin at a Metal1 and Metal2 track crossing."""
     for x in template.vertical_tracks(width):
         for index in range(1, template.TRACKS):
             y = template.horizontal_track(index)
             for horizontal in (True, False):
-                if (db.Region(landing(x, y, horizontal)) - pin).is_empty():
+                box = template.pin_landing(x, y, horizontal)
+                cut = db.Box(to_dbu(box.left), to_dbu(box.bottom), to_dbu(box.right), to_dbu(box.top))
+                if (db.Region(cut) - pin).is_empty():
                     return True
     return False
 

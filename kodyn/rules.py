@@ -1,6 +1,6 @@
 """SG13G2 design rules used by the generators."""
 
-# Values in um, from the kit's DRC deck (sg13g2_tech_default.json)
+# Values in um, from the kit's KLayout DRC deck
 ACTIVE_SPACE = 0.21        # Act.b
 POLY_SPACE = 0.18          # Gat.b
 POLY_ACTIVE_SPACE = 0.07   # Gat.d

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from kodyn import rules
+
 # Grid and outline
 GRID = 0.005
 SITE_NAME = "kodyn_site"
@@ -106,3 +108,11 @@ def psd(width: float) -> Box:
 
 def vref_y() -> float:
     return horizontal_track(VREF_TRACK)
+
+
+def pin_landing(x: float, y: float, horizontal: bool = True) -> Box:
+    """Metal1 that takes a Via1 at a track crossing, end caps along the wire."""
+    along = rules.VIA1_SIZE / 2 + rules.VIA1_ENDCAP
+    across = rules.VIA1_SIZE / 2 + rules.VIA1_ENCLOSURE
+    half_x, half_y = (along, across) if horizontal else (across, along)
+    return Box(snap(x - half_x), snap(y - half_y), snap(x + half_x), snap(y + half_y))

@@ -23,3 +23,8 @@ def test_missing_source(tmp_path):
 def test_wrong_component_name(tmp_path):
     with pytest.raises(ValueError, match="RIGHT"):
         build.build("WRONG", tmp_path, CASES / "cells")
+
+
+def test_diffusion_at_side_edge(tmp_path):
+    with pytest.raises(ValueError, match="side edge"):
+        build.build("EDGE", tmp_path, CASES / "cells")

@@ -2,8 +2,8 @@
 
 import gdsfactory as gf
 
-from kodyn import rules, template
-from kodyn.draw import Cell, columns, via1_landing
+from kodyn import devices, rules, template
+from kodyn.draw import Cell, bbox, columns
 from kodyn.template import Box
 
 
@@ -17,12 +17,13 @@ def INV_X4(
     component = gf.Component("INV_X4")
     cell = Cell(component, width=4 * template.SITE_WIDTH)
     cell.frame()
-    device_x = 0.30
+    size = {"l": f"{length}u", "ng": str(fingers)}
 
     # Place devices
+    span = bbox(devices.shapes("pmos", w=f"{pmos_width}u", **size)["Activ"]).width
+    device_x = template.snap((cell.width - span) / 2)
     nmos_bottom = template.RAIL_WIDTH / 2 + rules.METAL1_SPACE
     pmos_bottom = template.WELL_EDGE + rules.NWELL_ACTIVE_ENCLOSURE
-    size = {"l": f"{length}u", "ng": str(fingers)}
     nmos = cell.device("nmos", device_x, nmos_bottom, w=f"{nmos_width}u", **size)
     pmos = cell.device("pmos", device_x, pmos_bottom, w=f"{pmos_width}u", **size)
     nmos_source_left, nmos_drain, nmos_source_right = columns(nmos["Metal1"])
@@ -37,21 +38,21 @@ def INV_X4(
     # Join gates and bring out A
     pin_y = template.horizontal_track(5)
     input_x = template.vertical_track(0)
-    gates = [polygon.bbox() for polygon in pmos["GatPoly"].each_merged()]
-    gate_right = max(gate.right for gate in gates) * 0.001
+    gate_right = bbox(pmos["GatPoly"]).right
     enclosure = rules.CONTACT_SIZE / 2 + rules.CONTACT_POLY_ENCLOSURE
     cell.box("GatPoly", Box(input_x - enclosure, pin_y - enclosure, gate_right, pin_y + enclosure))
     half = rules.CONTACT_SIZE / 2
     cell.box("Cont", Box(input_x - half, pin_y - half, input_x + half, pin_y + half))
+
     # Stretch A towards Y to meet rule M1.d
-    landing = via1_landing(input_x, pin_y)
+    landing = template.pin_landing(input_x, pin_y)
     input_right = nmos_drain.left - rules.METAL1_SPACE
     cell.pin("A", Box(landing.left, landing.bottom, input_right, landing.top))
 
     # Join drains and bring out Y
     output_x = template.vertical_track(2)
     cell.box("Metal1", Box(nmos_drain.left, nmos_drain.top, nmos_drain.right, pmos_drain.bottom))
-    landing = via1_landing(output_x, pin_y)
+    landing = template.pin_landing(output_x, pin_y)
     cell.box("Metal1", Box(nmos_drain.left, landing.bottom, landing.right, landing.top))
     cell.pin("Y", landing)
     return component
