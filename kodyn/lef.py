@@ -43,7 +43,8 @@ def read_schematic(path: Path, cell: str) -> list[Port]:
     if match is None:
         raise LefError(f"{path} has no .SUBCKT {cell}")
     names = match.group(1).split()
-    info = re.search(r"^\*\.PININFO\s+(.*)$", text[match.end():], re.MULTILINE)
+    body = re.split(r"^\.ENDS\b", text[match.end():], maxsplit=1, flags=re.MULTILINE | re.IGNORECASE)[0]
+    info = re.search(r"^\*\.PININFO\s+(.*)$", body, re.MULTILINE)
     if info is None:
         raise LefError(f"{path} has no *.PININFO line for {cell}")
     directions = {}

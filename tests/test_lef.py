@@ -105,3 +105,10 @@ def test_site():
     text = lef.site()
     assert f"SITE {template.SITE_NAME}" in text
     assert "SIZE 0.48 BY 5.04 ;" in text
+
+
+def test_pininfo_of_another_subcircuit(tmp_path):
+    path = tmp_path / "cell.cdl"
+    path.write_text(".SUBCKT CELL A\n.ENDS\n.SUBCKT OTHER A\n*.PININFO A:I\n.ENDS\n")
+    with pytest.raises(lef.LefError, match="no \\*.PININFO"):
+        lef.read_schematic(path, "CELL")
