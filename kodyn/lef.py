@@ -95,6 +95,10 @@ def to_dbu(value: float) -> int:
     return round(value / DBU)
 
 
+def dbox(box: template.Box) -> db.Box:
+    return db.Box(to_dbu(box.left), to_dbu(box.bottom), to_dbu(box.right), to_dbu(box.top))
+
+
 def outline(layout: db.Layout, cell: db.Cell, name: str) -> db.Box:
     boundary = region(layout, cell, "prBoundary")
     if boundary.count() != 1 or not boundary.is_box():
@@ -117,9 +121,7 @@ def has_access(pin: db.Region, width: float) -> bool:
         for index in range(1, template.TRACKS):
             y = template.horizontal_track(index)
             for horizontal in (True, False):
-                box = template.pin_landing(x, y, horizontal)
-                cut = db.Box(to_dbu(box.left), to_dbu(box.bottom), to_dbu(box.right), to_dbu(box.top))
-                if (db.Region(cut) - pin).is_empty():
+                if (db.Region(dbox(template.pin_landing(x, y, horizontal))) - pin).is_empty():
                     return True
     return False
 
@@ -142,9 +144,7 @@ def collect(layout: db.Layout, cell: db.Cell, name: str, ports: list[Port], widt
             port.region += touched
         port.region.merge()
         if port.name in POWER:
-            rail = template.rail(width, port.name)
-            box = db.Box(to_dbu(rail.left), to_dbu(rail.bottom), to_dbu(rail.right), to_dbu(rail.top))
-            if not (db.Region(box) - port.region).is_empty():
+            if not (db.Region(dbox(template.rail(width, port.name))) - port.region).is_empty():
                 raise LefError(f"{name}: {port.name} does not cover its rail")
         elif port.name in BIAS_PINS:
             y = to_dbu(template.vref_y())

@@ -27,11 +27,11 @@ NWELL_SIDE_OVERHANG = 0.07
 PSD_BOTTOM = WELL_EDGE
 PSD_TOP = HEIGHT
 
-# Keep-outs from the left and right cell edges, half the kit's spacing rules
+# Diffusion keep-outs from the left and right cell edges
+# Half of Act.b for any diffusion, and pSD.c for p+ diffusion, because TAP has
+# no pSD beside its NWell tie.
 ACTIVE_SIDE_MARGIN = 0.105
 PACTIVE_SIDE_MARGIN = 0.18
-POLY_SIDE_MARGIN = 0.09
-METAL1_SIDE_MARGIN = 0.09
 
 # Bias track
 # The middle track is the only one that a flipped row maps onto itself, so VREF

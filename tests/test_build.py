@@ -25,6 +25,7 @@ def test_wrong_component_name(tmp_path):
         build.build("WRONG", tmp_path, CASES / "cells")
 
 
-def test_diffusion_at_side_edge(tmp_path):
+@pytest.mark.parametrize("name", ["EDGE", "EDGE_P"])
+def test_diffusion_at_side_edge(name, tmp_path):
     with pytest.raises(ValueError, match="side edge"):
-        build.build("EDGE", tmp_path, CASES / "cells")
+        build.build(name, tmp_path, CASES / "cells")

@@ -42,7 +42,7 @@ INV_X4 has the kit's device sizes (4.48 um of pMOS and 2.96 um of nMOS) folded i
 
 ## The template
 
-The module `kodyn/template.py` is the single source of the template's numbers: the height of 12 tracks, the site `kodyn_site`, the rail width, the track grids, the NWell and pSD edges, the keep-outs at the left and right cell edges, the reserved Metal3 track for VREF and the largest TAP pitch. The layout generators, the LEF writer and the tests read it, and none of them repeats a number from it.
+The module `kodyn/template.py` is the single source of the template's numbers: the height of 12 tracks, the site `kodyn_site`, the rail width, the track grids, the NWell and pSD edges, the diffusion keep-outs at the left and right cell edges, the reserved Metal3 track for VREF and the largest TAP pitch. The layout generators and the LEF writer read it and repeat none of its numbers. The tests hold it to figures worked out apart from it.
 
 Rows are flipped in pairs, so that neighbouring rows share a rail. The NWell and pSD edges are the same in every cell, so cells abut in any order and flip. TAP has no pSD near its NWell tie. The VREF track is the middle one, which is the only track that a flipped row maps onto itself.
 
