@@ -15,9 +15,9 @@ define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "time: $@ $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all venv cells lef views extract check test signoff pending cell clean
+.PHONY: all venv cells lef views extract lib verilog compare check test signoff pending cell clean
 
-all: cells lef extract
+all: cells lef extract lib verilog compare
 
 venv: $(VENV)/.done
 
@@ -35,18 +35,32 @@ cells: venv
 cell: venv
 	$(PYTHON) -m kodyn.build $(CELL)
 	$(PYTHON) -m kodyn.lef $(CELL)
+	signoff extract signoff/kodyn.toml $(CELL)
+	$(PYTHON) -m kodyn.characterise $(CELL) --output build/cell/lib
 
 lef: cells
 	$(call timed,$(PYTHON) -m kodyn.lef $(CELLS))
 
 # Copy rebuilt views over the committed ones
-views: lef
+views: lef verilog compare
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	mkdir -p doc/compare && cp build/doc/compare/*.md doc/compare/
 
 extract: cells
 	$(call timed,signoff extract signoff/kodyn.toml $(CELLS))
 
-test: venv
+lib: extract lef
+	$(call timed,$(PYTHON) -m kodyn.characterise $(CELLS))
+
+verilog: lib
+	$(call timed,$(PYTHON) -m kodyn.verilog $(CELLS))
+
+compare: lib
+	$(call timed,$(PYTHON) -m kodyn.compare $(CELLS))
+
+test: all
 	$(call timed,$(PYTHON) -m pytest -v tests)
 
 signoff: all

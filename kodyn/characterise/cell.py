@@ -1,0 +1,134 @@
+"""Cell descriptions for characterisation."""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kodyn.characterise.logic import Function, FunctionError
+from kodyn.lef import LefError, read_schematic
+
+ROOT = Path(__file__).resolve().parents[2]
+KINDS = ("combinational", "physical")
+SUPPLIES = {"VDD": "primary_power", "VSS": "primary_ground"}
+KEYS = {"kind", "window_ns", "functions", "index"}
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    ports: list[str]
+    inputs: list[str]
+    outputs: list[str]
+    netlist: Path
+    area: float
+    functions: dict[str, Function] = field(default_factory=dict)
+    slews: list[float] = field(default_factory=list)
+    loads: list[float] = field(default_factory=list)
+    window: float = 0.0
+
+
+def ascending(values, what: str, path: Path) -> list[float]:
+    if not isinstance(values, list) or len(values) < 2:
+        raise CellError(f"{path}: {what} needs a list of at least two values")
+    try:
+        numbers = [float(value) for value in values]
+    except (TypeError, ValueError) as error:
+        raise CellError(f"{path}: {what} holds a value that is no number") from error
+    if not all(math.isfinite(number) for number in numbers) or numbers[0] <= 0 \
+            or any(later <= earlier for earlier, later in zip(numbers, numbers[1:])):
+        raise CellError(f"{path}: {what} must be positive and rising, got {numbers}")
+    return numbers
+
+
+def netlist_ports(path: Path, name: str) -> list[str]:
+    """The ports of the subcircuit in an extracted netlist."""
+    if not path.is_file():
+        raise CellError(f"no extracted netlist {path}; run signoff extract first")
+    # Join continuation lines, which Magic writes for long port lists
+    text = re.sub(r"\n\+", " ", path.read_text())
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise CellError(f"{path} has no .subckt {name}")
+    if not re.search(r"^\.ends\b", text[match.end():], re.MULTILINE | re.IGNORECASE):
+        raise CellError(f"{path}: .subckt {name} has no .ends")
+    return match.group(1).split()
+
+
+def lef_area(path: Path, name: str) -> float:
+    if not path.is_file():
+        raise CellError(f"no LEF {path}")
+    match = re.search(rf"MACRO\s+{re.escape(name)}\b.*?SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.DOTALL)
+    if match is None:
+        raise CellError(f"{path} gives no SIZE for {name}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def load(name: str, cells: Path = ROOT / "cells", extracted: Path = ROOT / "build" / "extracted",
+         lef: Path = ROOT / "build" / "lef") -> Cell:
+    folder = cells / name
+    settings_path = folder / f"{name}.toml"
+    if not settings_path.is_file():
+        raise CellError(f"no characterisation settings {settings_path}")
+    try:
+        settings = tomllib.loads(settings_path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{settings_path}: {error}") from error
+    unknown = set(settings) - KEYS
+    if unknown:
+        raise CellError(f"{settings_path}: unknown keys {sorted(unknown)}")
+    kind = settings.get("kind")
+    if kind not in KINDS:
+        raise CellError(f"{settings_path}: kind {kind!r} is not one of {', '.join(KINDS)}")
+
+    # Ports from the schematic, checked against the extraction
+    try:
+        schematic = read_schematic(folder / f"{name}.cdl", name)
+    except LefError as error:
+        raise CellError(str(error)) from error
+    ports = [port.name for port in schematic]
+    netlist = extracted / f"{name}.spice"
+    found = netlist_ports(netlist, name)
+    if [port.upper() for port in found] != [port.upper() for port in ports]:
+        raise CellError(f"{netlist} has ports {found}, the schematic {ports}")
+    signals = [port for port in schematic if port.name not in SUPPLIES]
+    inputs = [port.name for port in signals if port.direction == "INPUT"]
+    outputs = [port.name for port in signals if port.direction == "OUTPUT"]
+    missing = [supply for supply in SUPPLIES if supply not in ports]
+    if missing:
+        raise CellError(f"{name} has no supply port {', '.join(missing)}")
+
+    cell = Cell(name, kind, ports, inputs, outputs, netlist, lef_area(lef / f"{name}.lef", name))
+    if kind == "physical":
+        if signals:
+            raise CellError(f"{name} is physical but has signal ports {[port.name for port in signals]}")
+        return cell
+
+    # Functions, indices and settle window
+    functions = settings.get("functions", {})
+    if set(functions) != set(outputs):
+        raise CellError(f"{settings_path}: functions for {sorted(functions)}, outputs are {sorted(outputs)}")
+    for output, text in functions.items():
+        if not isinstance(text, str):
+            raise CellError(f"{settings_path}: the function of {output} must be a string")
+        try:
+            cell.functions[output] = Function(text)
+        except FunctionError as error:
+            raise CellError(f"{settings_path}: {output}: {error}") from error
+        stray = [pin for pin in cell.functions[output].pins if pin not in inputs]
+        if stray:
+            raise CellError(f"{settings_path}: function of {output} names {stray}, which are no inputs")
+    index = settings.get("index", {})
+    cell.slews = ascending(index.get("slew_ns"), "index.slew_ns", settings_path)
+    cell.loads = ascending(index.get("load_pf"), "index.load_pf", settings_path)
+    window = settings.get("window_ns")
+    if isinstance(window, bool) or not isinstance(window, (int, float)) or not math.isfinite(window) or window <= 0:
+        raise CellError(f"{settings_path}: window_ns must be a positive number")
+    cell.window = float(window)
+    return cell

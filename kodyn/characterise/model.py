@@ -1,0 +1,51 @@
+"""Characterised figures of a cell at one corner."""
+
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Arc:
+    """A timing arc with its tables; times in ns, energies in J."""
+
+    pin: str
+    related: str
+    sense: str
+    timing_type: str = "combinational"
+    slews: list[float] = field(default_factory=list)
+    loads: list[float] = field(default_factory=list)
+    tables: dict[str, list[list[float]]] = field(default_factory=dict)
+    energy: dict[str, list[list[float]]] = field(default_factory=dict)
+
+
+@dataclass
+class Leakage:
+    when: str
+    power: float  # W
+
+
+@dataclass
+class InputPin:
+    name: str
+    rise_capacitance: float  # pF
+    fall_capacitance: float  # pF
+    max_transition: float  # ns
+
+
+@dataclass
+class Result:
+    cell: str
+    kind: str
+    area: float
+    corner: str
+    inputs: list[InputPin] = field(default_factory=list)
+    outputs: dict[str, str] = field(default_factory=dict)
+    max_capacitance: dict[str, float] = field(default_factory=dict)
+    arcs: list[Arc] = field(default_factory=list)
+    leakage: list[Leakage] = field(default_factory=list)
+
+    @property
+    def worst_leakage(self) -> float:
+        """The largest leakage over the measured states, in W."""
+        if not self.leakage:
+            raise ValueError(f"{self.cell} has no leakage state")
+        return max(state.power for state in self.leakage)

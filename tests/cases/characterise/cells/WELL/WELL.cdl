@@ -1,0 +1,5 @@
+* WELL schematic
+
+.SUBCKT WELL VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS WELL

@@ -1,0 +1,2 @@
+# WELL characterisation
+kind = "physical"

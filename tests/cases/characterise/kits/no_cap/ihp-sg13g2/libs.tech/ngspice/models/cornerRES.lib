@@ -1,0 +1,3 @@
+* Stub resistor corner library
+.LIB res_typ
+.ENDL res_typ

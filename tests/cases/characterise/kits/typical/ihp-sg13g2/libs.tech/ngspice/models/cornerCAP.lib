@@ -1,0 +1,3 @@
+* Stub capacitor corner library
+.LIB cap_typ
+.ENDL cap_typ

@@ -1,0 +1,3 @@
+* Stub MOS corner library
+.LIB mos_tt
+.ENDL mos_tt

@@ -1,0 +1,14 @@
+# A slew index that falls at its end
+cell = "INV"
+expect = "index.slew_ns must be positive and rising"
+settings = """
+kind = "combinational"
+window_ns = 2.0
+
+[functions]
+Y = "!A"
+
+[index]
+slew_ns = [0.02, 0.15, 0.1]
+load_pf = [0.001, 0.03]
+"""

@@ -1,0 +1,14 @@
+# A settle window given as a string
+cell = "INV"
+expect = "window_ns must be a positive number"
+settings = """
+kind = "combinational"
+window_ns = "2.0"
+
+[functions]
+Y = "!A"
+
+[index]
+slew_ns = [0.02, 0.15]
+load_pf = [0.001, 0.03]
+"""

@@ -1,0 +1,3 @@
+# A corner table that is never closed
+[[corner
+name = "typ_1p20V_25C"

@@ -1,0 +1,19 @@
+# Two corners, the second with the default resistor and capacitor models
+[[corner]]
+name = "slow_1p08V_125C"
+process = "ss"
+vdd = 1.08
+temp = 125
+res = "wcs"
+cap = "wcs"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[spec]]
+name = "inv_delay"
+figure = "inv.delay_ps"
+max = 50

@@ -1,0 +1,5 @@
+# Specification rows and no corner
+[[spec]]
+name = "inv_delay"
+figure = "inv.delay_ps"
+max = 50

@@ -1,0 +1,5 @@
+# A corner without its name
+[[corner]]
+process = "tt"
+vdd = 1.2
+temp = 25

@@ -1,0 +1,6 @@
+# A corner whose supply is a word
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = "high"
+temp = 25

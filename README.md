@@ -2,7 +2,7 @@
 
 kodyn is a cell library for IHP SG13G2 built around the current-comparison domino (CCD) OR gate, together with the hit-detect block that uses it. The cells sit on a template of their own, 12 tracks high, which does not abut the kit's standard cells. Every cell is drawn from Python source with the kit's SG13_dev PCells, checked against a schematic that is kept apart from the layout, and judged by the project's sign-off command.
 
-This first release holds the template, the LEF writer and three cells: INV_X4, TAP and FILL. The CCD and SFLD gates, the replica, the flops and the block follow in later releases. Everything that is not built yet is listed in `signoff/pending`.
+This release holds the template, the LEF writer, the characteriser and three cells: INV_X4, TAP and FILL, each with its LEF, its Liberty at three corners and its Verilog model. The CCD and SFLD gates, the replica, the flops and the block follow in later releases. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -11,7 +11,8 @@ You need these tools on the machine:
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, logic, Liberty, benches) |
-| KLayout, Magic, Netgen, ngspice 45 | called by `signoff` |
+| KLayout, Magic, Netgen | called by `signoff` |
+| ngspice 45 | called by `signoff` and by the characteriser |
 | Python 3.12 | the virtual environment (set `PYTHON312` if it is not at the default path) |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | PCells, rule decks and models |
 
@@ -19,10 +20,10 @@ Build and check the library from the top folder:
 
 | Command | What it does |
 |---|---|
-| `make` | makes the virtual environment, builds every cell's GDS, writes the LEF views and extracts each cell with `signoff extract` |
+| `make` | makes the virtual environment, builds every cell's GDS, writes the LEF views, extracts each cell with `signoff extract`, characterises the Liberty, writes the Verilog models and the kit comparison |
 | `make check` | runs `make`, the project's tests and `signoff run signoff/kodyn.toml`, then prints `signoff/pending` |
-| `make cell CELL=INV_X4` | builds one cell and its LEF |
-| `make views` | copies the rebuilt LEF over the committed views in `lef/` |
+| `make cell CELL=INV_X4` | builds one cell, its LEF, its extraction and its Liberty (in `build/cell/lib`) |
+| `make views` | copies the rebuilt LEF, Liberty, Verilog and kit comparison over the committed views |
 
 The virtual environment (`.venv`) and the uv cache (`.uv-cache`) stay inside the work tree, so the build needs nothing from your home folder.
 
@@ -32,13 +33,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the library is 
 
 | Cell | Function | Sites | Area (um²) | Kit cell | Kit area (um²) | State |
 |---|---|---|---|---|---|---|
-| INV_X4 | `Y = !A` | 4 | 9.68 | sg13g2_inv_4 | 10.89 | drawn, clean in every drawn check; Liberty not characterised yet |
-| TAP | NWell tie to VDD, substrate tie to VSS | 6 | 14.52 | none | | drawn, clean in every drawn check |
-| FILL | rails, NWell and pSD only | 1 | 2.42 | sg13g2_fill_1 | 1.81 | drawn, clean in every drawn check |
+| INV_X4 | `Y = !A` | 4 | 9.68 | sg13g2_inv_4 | 10.89 | passes every check of `signoff` |
+| TAP | NWell tie to VDD, substrate tie to VSS | 6 | 14.52 | none | | passes every check of `signoff` |
+| FILL | rails, NWell and pSD only | 1 | 2.42 | sg13g2_fill_1 | 1.81 | passes every check of `signoff` |
 
 The kodyn areas are the figures `CELL.area_um2` of `signoff run signoff/kodyn.toml` in the CI run of 2026-12-20 that added the cells. The kit areas are the `SIZE` of each macro in the kit's `sg13g2_stdcell.lef`.
 
-INV_X4 has the kit's device sizes (4.48 um of pMOS and 2.96 um of nMOS) folded into two fingers, which the taller template allows. It is narrower than sg13g2_inv_4, and its area is 11% smaller. TAP is six sites wide because the kit's ntap1 PCell draws nBuLay around the tie, and rule NBL.b asks for 1.5 um between two such regions. The cell keeps half of that on every side, so that TAP cells may abut each other or stand in flipped rows above one another.
+INV_X4 has the kit's device sizes (4.48 um of pMOS and 2.96 um of nMOS) folded into two fingers, which the taller template allows. It is narrower than sg13g2_inv_4, and its area is 11% smaller. Its delay, slew, input capacitance and leakage are set against the kit cell's at typ_1p20V_25C in `doc/compare/INV_X4.md`, which `make` writes from both Liberty files. TAP is six sites wide because the kit's ntap1 PCell draws nBuLay around the tie, and rule NBL.b asks for 1.5 um between two such regions. The cell keeps half of that on every side, so that TAP cells may abut each other or stand in flipped rows above one another.
 
 ## The template
 
@@ -50,7 +51,7 @@ You must place a TAP at least every `TAP_PITCH_MAX` along each row. The pitch co
 
 ## Layout
 
-Each cell has its own folder `cells/NAME` with its layout source (`NAME.py`), its schematic (`NAME.cdl`) and its Verilog model (`NAME.v`). The layout source is a function that returns a gdsfactory component. Devices come from the kit's SG13_dev PCells, which are drawn in a separate KLayout layout, made static and copied into the cell as flat shapes. Their pin and label layers are dropped, so that only the cell's own labels name nets.
+Each cell has its own folder `cells/NAME` with its layout source (`NAME.py`), its schematic (`NAME.cdl`), its functional Verilog model (`NAME.v`) and its characterisation settings (`NAME.toml`). The layout source is a function that returns a gdsfactory component. Devices come from the kit's SG13_dev PCells, which are drawn in a separate KLayout layout, made static and copied into the cell as flat shapes. Their pin and label layers are dropped, so that only the cell's own labels name nets.
 
 Layer numbers are read from the layer table of ihp-gdsfactory 2.0.1 (its `layers.yaml`). The package itself is not imported, because the import builds every PDK cell (`python -c "from ihp.tech import LAYER"` took 41 s and 44 s on this machine on 2026-12-20). Where the table lacks a layer, the project's own map in `kodyn/layers.py` stands in. At present every layer is found in the table, and a test holds the two maps equal.
 
@@ -64,10 +65,18 @@ The schematic is a source of its own and is never derived from the layout. Pin d
 | Layout source | `cells/NAME/NAME.py` | source | yes |
 | GDS | `build/gds/NAME.gds` | `kodyn.build` | no |
 | LEF | `lef/NAME.lef`, `lef/kodyn_site.lef` | `kodyn.lef`, from the GDS and the CDL | yes, held equal to the rebuilt files by `signoff` |
-| Verilog | `cells/NAME/NAME.v` | source, a functional model | yes |
 | Extracted netlist | `build/extracted/NAME.spice` | `signoff extract` | no |
+| Liberty | `lib/kodyn_CORNER.lib` | `kodyn.characterise`, from the extracted netlists | yes, held equal to the rebuilt files by `signoff` |
+| Verilog | `verilog/NAME.v` | `kodyn.verilog`, from the functional model `cells/NAME/NAME.v` and the typical Liberty | yes, held equal to the rebuilt files by `signoff` |
+| Kit comparison | `doc/compare/NAME.md` | `kodyn.compare`, from the typical Liberty and the kit's | yes, held equal to the rebuilt files by `signoff` |
 
 The LEF writer puts every pin on its own net's metal and covers all other metal with OBS. It refuses a layout whose outline is not a whole number of sites or not 12 tracks high, a signal pin that offers no Via1 landing on a track crossing, a rail that does not span the cell, and a label that names no schematic port.
+
+## Characterisation
+
+The characteriser runs ngspice on the netlist that `signoff extract` writes, with the kit's models, at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Tables are 5 by 5 (input slew by output load), delays are taken at 50% and slews from 20% to 80%, and the input edge is a straight ramp. Every input pin is characterised on its own. The Liberty also holds pin capacitance, leakage per input state and internal energy. `doc/characterisation.md` gives the definitions, the cell settings and the tests that hold the characteriser to hand calculations and a second simulation.
+
+The Verilog models carry a specify block whose delays are read from the typical Liberty at 50 ps input slew and 10 fF load.
 
 ## Sign-off
 
