@@ -99,7 +99,8 @@ def report(cell: str, kit_cell: str, ours: Group, kit: Group, corner: str, revis
         f" (revision {revision}). Do not edit.",
         "",
         f"Both columns are at {corner}. The kodyn figures come from the Liberty that `make lib` characterises"
-        " on the netlist of `signoff extract`, and the kit figures from the kit's own Liberty.",
+        " on the netlist of `signoff extract`, and the kit figures from the kit's own Liberty. Every CI run"
+        " writes this page again, and signoff's rebuilt check holds the committed copy equal to it.",
         f"Delays and slews are read at {SLEW_NS * 1000:g} ps input slew by bilinear interpolation in each"
         " library's tables, as OpenSTA reads them. Leakage is given per input state.",
         "",

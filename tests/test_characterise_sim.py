@@ -12,6 +12,7 @@ from conftest import CASES, ROOT
 from kodyn.characterise import cell as cells
 from kodyn.characterise import corners, liberty
 from kodyn.characterise.corners import CornerError
+from kodyn.characterise.logic import Function
 from kodyn.characterise.run import CharacteriseError, prepare, simulate
 
 RC_CASES = CASES / "characterise"
@@ -165,3 +166,10 @@ def test_inverter_point_matches_second_simulation(tmp_path):
     assert abs(rise - fall) / max(rise, fall) > 5 * tolerance
     for table, measured in pairs.items():
         assert tables[table].values[SLEW_INDEX][LOAD_INDEX] == pytest.approx(second[measured], rel=tolerance), table
+
+
+def test_non_unate_cell_stops_the_run(tmp_path):
+    described = cells.Cell("XOR", "combinational", ["A", "B", "Y", "VDD", "VSS"], ["A", "B"], ["Y"],
+                           tmp_path / "XOR.spice", 1.0, {"Y": Function("A ^ B")}, [0.05, 0.2], [0.01, 0.1], 1.0)
+    with pytest.raises(CharacteriseError, match="not unate"):
+        prepare(described, corners.pick([TYPICAL])[0], tmp_path / "work")

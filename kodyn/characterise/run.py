@@ -45,7 +45,10 @@ def prepare(cell: Cell, corner: Corner, output: Path, pdk_root=None) -> Job:
         raise CharacteriseError(f"{cell.name}: no planner for kind {cell.kind}")
     folder = output / cell.name / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    points = planner.plan(cell, corner)
+    try:
+        points = planner.plan(cell, corner)
+    except MeasureError as error:
+        raise CharacteriseError(str(error)) from error
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
     (folder / "characterise.sp").write_text(deck(cell, corner, points, pdk_root=pdk_root))
     return Job(cell, corner, folder, points)

@@ -79,7 +79,7 @@ The project's tests hold the characteriser to figures found apart from it:
 |---|---|
 | RC test cell (10 kohm into the table's load) | the closed-form response of a ramp into an RC, for delay and slew within 1%, and pin capacitance equal to the load |
 | INV_X4 at 20 ps and 300 fF, typical | a deck written apart from the characteriser, within 2% for both delays and both slews; rise and fall differ there by more than five times that, so a swapped edge fails |
-| RC test cell with a window of 0.5 ns, 2.2 ns and 2.33 ns | the 0.1 pF load reaches 90% of the swing 2.26 ns after the ramp, so the first two must fail and the last must pass |
+| RC test cell with a window of 0.5 ns, 2.2 ns and 2.33 ns | by the closed form, the 0.1 pF load reaches 90% of the swing 2.26 ns after the ramp, so the first two must fail and the last must pass |
 | garbled netlist, missing netlist, missing kit | must fail |
 
 The comparison of INV_X4 with the kit's sg13g2_inv_4 is in `doc/compare/INV_X4.md`, which `python -m kodyn.compare` writes from both Liberty files.
