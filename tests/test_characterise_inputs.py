@@ -336,3 +336,14 @@ def test_figure_never_appears():
 def test_figure_under_other_label():
     with pytest.raises(MeasureError, match="Y.A.0.0.0: no value for slew1"):
         deck.read_figures(FIGURES + "kodyn: Y.A.0.1.0 slew1 = 6.64545E-12\n", POINTS)
+
+
+def test_deck_holds_inputs_that_a_point_leaves_out():
+    described = cell.Cell("AND2", "combinational", ["A", "B", "Y", "VDD", "VSS"], ["A", "B"], ["Y"],
+                          Path("AND2.spice"), 1.0)
+    points = [Point("first", {"A": [(0.0, 0.0), (1e-9, 1.2)], "B": [(0.0, 1.2), (1.0, 1.2)]}, stop=2e-9, step=1e-12),
+              Point("second", {"A": [(0.0, 1.2), (1.0, 1.2)]})]
+    text = deck.deck(described, TYPICAL, points)
+    second = text[text.index('"kodyn: first done"'):]
+    assert "alter @v_b[pwl] = [ 0 0 1 0 ]" in second
+    assert "alter @v_a[pwl] = [ 0 1.2 1 1.2 ]" in second

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from kodyn.characterise.cell import Cell
 from kodyn.characterise.corners import Corner
-from kodyn.characterise.deck import MeasureError, Point, source
+from kodyn.characterise.deck import MeasureError, Point, number, source
 from kodyn.characterise.logic import condition, sensitising, states
 from kodyn.characterise.model import Arc, InputPin, Leakage, Result
 
@@ -62,16 +62,16 @@ def measures(pin: str, output: str, vdd: float, edge: Edge) -> list[str]:
     pin, output = pin.lower(), output.lower()
     way_in, way_out = crossing(edge.input_rises), crossing(edge.output_rises)
     first, last = (SLEW_LOW, SLEW_HIGH) if edge.output_rises else (SLEW_HIGH, SLEW_LOW)
-    window = f"from={edge.start:.6g} to={edge.end:.6g}"
+    start, end = number(edge.start), number(edge.end)
+    middle = number(DELAY * vdd)
     return [
-        f"delay{k} trig v({pin}) val={DELAY * vdd:.6g} {way_in}=1 td={edge.start:.6g}"
-        f" targ v({output}) val={DELAY * vdd:.6g} {way_out}=1 td={edge.start:.6g}",
-        f"slew{k} trig v({output}) val={first * vdd:.6g} {way_out}=1 td={edge.start:.6g}"
-        f" targ v({output}) val={last * vdd:.6g} {way_out}=1 td={edge.start:.6g}",
-        f"charge{k} integ i({source('VDD')}) {window}",
-        f"input{k} integ i({source(pin)}) {window}",
-        f"settled{k} find i({source('VDD')}) at={edge.end:.6g}",
-        f"level{k} find v({output}) at={edge.end:.6g}",
+        f"delay{k} trig v({pin}) val={middle} {way_in}=1 td={start} targ v({output}) val={middle} {way_out}=1 td={start}",
+        f"slew{k} trig v({output}) val={number(first * vdd)} {way_out}=1 td={start}"
+        f" targ v({output}) val={number(last * vdd)} {way_out}=1 td={start}",
+        f"charge{k} integ i({source('VDD')}) from={start} to={end}",
+        f"input{k} integ i({source(pin)}) from={start} to={end}",
+        f"settled{k} find i({source('VDD')}) at={end}",
+        f"level{k} find v({output}) at={end}",
     ]
 
 
@@ -92,7 +92,8 @@ def transient(cell: Cell, vdd: float, output: str, pin: str, side: dict, sense: 
     waveforms = {pin: waveform, **{name: level(value, vdd) for name, value in side.items()}}
     loads = {name: cell.loads[0] * PF for name in cell.outputs}
     loads[output] = load * PF
-    point = Point(label, waveforms, loads, stop=steps[1].end + TAIL_NS * NS, step=min(full / STEPS_PER_RAMP, STEP_MAX))
+    step = min(full / STEPS_PER_RAMP, STEP_MAX)
+    point = Point(label, waveforms, loads, stop=steps[1].end + TAIL_NS * NS, step=step)
     for edge in steps:
         point.measures += measures(pin, output, vdd, edge)
         point.figures += [f"{name}{edge.number}" for name in FIGURES]
@@ -112,14 +113,20 @@ def arc_label(output: str, pin: str, side: int, slew: int, load: int) -> str:
     return f"{output}.{pin}.{side}.{slew}.{load}"
 
 
+def side_states(cell: Cell, output: str, pin: str) -> list[tuple[dict[str, bool], str]]:
+    """Side states in which the output follows the pin, all of one sense."""
+    function = cell.functions[output]
+    found = sensitising(function, [name for name in cell.inputs if name in function.pins], pin)
+    if len({sense for _, sense in found}) != 1:
+        raise MeasureError(f"{cell.name}: {pin} to {output} is not unate; no planner for it yet")
+    return found
+
+
 def plan(cell: Cell, corner: Corner) -> list[Point]:
     points = []
     for output, function in cell.functions.items():
         for pin in function.pins:
-            found = sensitising(function, [name for name in cell.inputs if name in function.pins], pin)
-            senses = {sense for _, sense in found}
-            if len(senses) != 1:
-                raise MeasureError(f"{cell.name}: {pin} to {output} is not unate; no planner for it yet")
+            found = side_states(cell, output, pin)
             for side_number, (side, sense) in enumerate(found):
                 for slew_number, slew in enumerate(cell.slews):
                     for load_number, load in enumerate(cell.loads):
@@ -167,7 +174,7 @@ def reduce(cell: Cell, corner: Corner, figures: dict[str, dict[str, float]]) -> 
         result.outputs[output] = function.text
         result.max_capacitance[output] = cell.loads[-1]
         for pin in function.pins:
-            found = sensitising(function, [name for name in cell.inputs if name in function.pins], pin)
+            found = side_states(cell, output, pin)
             sense = found[0][1]
             arc = Arc(output, pin, sense, slews=list(cell.slews), loads=list(cell.loads))
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):

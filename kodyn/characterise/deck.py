@@ -60,7 +60,10 @@ def deck(cell: Cell, corner: Corner, points: list[Point], fixture: list[str] = (
     lines += list(fixture)
     lines += [f".option {OPTIONS}", ".control"]
     for point in points:
-        for pin, waveform in point.waveforms.items():
+        # Hold every input that the point leaves out at 0 V, since an altered source keeps its last waveform
+        waveforms = {pin: [(0.0, 0.0), (1.0, 0.0)] for pin in cell.inputs if pin not in point.waveforms}
+        waveforms.update(point.waveforms)
+        for pin, waveform in waveforms.items():
             pairs = " ".join(f"{number(time)} {number(volts)}" for time, volts in waveform)
             lines.append(f"alter @{source(pin)}[pwl] = [ {pairs} ]")
         for pin, farads in point.loads.items():
