@@ -3,7 +3,7 @@
 import gdsfactory as gf
 import klayout.db as db
 
-from kodyn import devices, template
+from kodyn import devices, rules, template
 from kodyn.layers import LAYERS
 from kodyn.template import Box
 
@@ -62,6 +62,28 @@ class Cell:
         if len(self.pins[net]) == 1:
             self.label(net, layer, (box.left + box.right) / 2, (box.bottom + box.top) / 2)
 
+    def net(self, name: str, layer: str, x: float, y: float) -> None:
+        """Label an internal net on metal, so that probes can reach it."""
+        self.label(name, layer, x, y)
+
+    def via1(self, x: float, y: float, horizontal: bool = True) -> None:
+        """Via1 centred at (x, y), with Metal1 and Metal2 landings."""
+        half = rules.VIA1_SIZE / 2
+        self.box("Via1", Box(template.snap(x - half), template.snap(y - half), template.snap(x + half), template.snap(y + half)))
+        self.box("Metal1", template.pin_landing(x, y, horizontal))
+        self.box("Metal2", landing(x, y, rules.VIA1_SIZE, rules.METAL_VIA_ENCLOSURE, rules.METAL_VIA_ENDCAP, horizontal))
+
+    def via2(self, x: float, y: float, horizontal: bool = True) -> None:
+        """Via2 centred at (x, y), with Metal2 and Metal3 landings."""
+        half = rules.VIA_SIZE / 2
+        self.box("Via2", Box(template.snap(x - half), template.snap(y - half), template.snap(x + half), template.snap(y + half)))
+        for layer in ["Metal2", "Metal3"]:
+            self.box(layer, landing(x, y, rules.VIA_SIZE, rules.VIA_ENCLOSURE, rules.VIA_ENDCAP, horizontal))
+
+    def vref(self) -> None:
+        """Draw the VREF pin along the reserved Metal3 track."""
+        self.pin("VREF", template.vref(self.width), layer="Metal3")
+
     def frame(self, wells: bool = True, implant: bool = True) -> None:
         """Draw the outline, the rails and the template's well and implant."""
         self.box("prBoundary", template.outline(self.width))
@@ -71,6 +93,14 @@ class Cell:
             self.box("NWell", template.nwell(self.width))
         if implant:
             self.box("pSD", template.psd(self.width))
+
+
+def landing(x: float, y: float, size: float, enclosure: float, endcap: float, horizontal: bool) -> Box:
+    """Metal around a via, with end caps along the wire and the side enclosure across it."""
+    along = size / 2 + endcap
+    across = size / 2 + enclosure
+    half_x, half_y = (along, across) if horizontal else (across, along)
+    return Box(template.snap(x - half_x), template.snap(y - half_y), template.snap(x + half_x), template.snap(y + half_y))
 
 
 def bbox(region: db.Region) -> Box:

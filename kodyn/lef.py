@@ -58,6 +58,29 @@ def read_schematic(path: Path, cell: str) -> list[Port]:
     return [Port(name, directions[name], "Metal3" if name in BIAS_PINS else "Metal1") for name in names]
 
 
+def read_nets(path: Path, cell: str) -> set[str]:
+    """Return the nets that the devices of a CDL subcircuit connect."""
+    text = path.read_text()
+    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b.*$", text, re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise LefError(f"{path} has no .SUBCKT {cell}")
+    body = re.split(r"^\.ENDS\b", text[match.end():], maxsplit=1, flags=re.MULTILINE | re.IGNORECASE)[0]
+    nets = set()
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        kind = words[0][0].upper()
+        if kind in "MX":
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+        elif kind in "RCDL":
+            nodes = words[1:3]
+        else:
+            raise LefError(f"{path}: cannot read the nets of {words[0]}")
+        nets.update(nodes)
+    return nets
+
+
 def read_layout(path: Path, cell: str) -> tuple[db.Layout, db.Cell]:
     if not path.is_file():
         raise LefError(f"no layout {path}")
@@ -126,8 +149,12 @@ def has_access(pin: db.Region, width: float) -> bool:
     return False
 
 
-def collect(layout: db.Layout, cell: db.Cell, name: str, ports: list[Port], width: float) -> db.Region:
-    """Fill each port's region and return all pin metal."""
+def collect(layout: db.Layout, cell: db.Cell, name: str, ports: list[Port], width: float, nets: set[str] = frozenset()) -> db.Region:
+    """Fill each port's region and return all pin metal.
+
+    Labels of internal nets that the schematic names are allowed on metal and
+    stay out of the LEF.
+    """
     metals = {layer: region(layout, cell, layer) for layer in METALS}
     texts = {layer: labels(layout, cell, layer) for layer in METALS}
     pin_metal = db.Region()
@@ -148,16 +175,22 @@ def collect(layout: db.Layout, cell: db.Cell, name: str, ports: list[Port], widt
                 raise LefError(f"{name}: {port.name} does not cover its rail")
         elif port.name in BIAS_PINS:
             y = to_dbu(template.vref_y())
-            if not port.region.interacting(db.Region(db.Box(0, y, to_dbu(width), y))):
-                raise LefError(f"{name}: {port.name} is off its reserved Metal3 track")
+            track = db.Region(db.Box(0, y - 1, to_dbu(width), y + 1))
+            if not (track - port.region).is_empty():
+                raise LefError(f"{name}: {port.name} does not run along its reserved Metal3 track over the whole cell")
         elif not has_access(port.region, width):
             raise LefError(f"{name}: pin {port.name} covers no Via1 landing on a track crossing")
         pin_metal += port.region
     known = {port.name for port in ports}
     for layer, found in texts.items():
-        for text in found:
-            if text not in known:
-                raise LefError(f"{name}: label {text} on {layer} is not a schematic port")
+        for text, points in found.items():
+            if text in known:
+                continue
+            if text not in nets:
+                raise LefError(f"{name}: label {text} on {layer} is neither a port nor a net of the schematic")
+            for point in points:
+                if metals[layer].interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty():
+                    raise LefError(f"{name}: label {text} at {point} is on no {layer}")
     return pin_metal
 
 
@@ -184,7 +217,8 @@ def write_macro(name: str, gds: Path, schematic: Path) -> str:
     box = outline(layout, cell, name)
     width = box.width() * DBU
     ports = read_schematic(schematic, name)
-    pin_metal = collect(layout, cell, name, ports, width)
+    nets = read_nets(schematic, name) - {port.name for port in ports}
+    pin_metal = collect(layout, cell, name, ports, width, nets)
 
     lines = [
         f"MACRO {name}",

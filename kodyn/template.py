@@ -37,6 +37,7 @@ PACTIVE_SIDE_MARGIN = 0.18
 # The middle track is the only one that a flipped row maps onto itself, so VREF
 # lies at the same height in every row.
 VREF_TRACK = TRACKS // 2
+VREF_WIDTH = 0.30
 
 # Taps
 # Rule LU.a allows 20 um from any p+ diffusion in NWell to an NWell tie. A TAP
@@ -108,6 +109,12 @@ def psd(width: float) -> Box:
 
 def vref_y() -> float:
     return horizontal_track(VREF_TRACK)
+
+
+def vref(width: float) -> Box:
+    """Metal3 of the bias pin, along the reserved track over the whole cell."""
+    y = vref_y()
+    return Box(0.0, snap(y - VREF_WIDTH / 2), snap(width), snap(y + VREF_WIDTH / 2))
 
 
 def pin_landing(x: float, y: float, horizontal: bool = True) -> Box:

@@ -112,3 +112,14 @@ def test_pininfo_of_another_subcircuit(tmp_path):
     path.write_text(".SUBCKT CELL A\n.ENDS\n.SUBCKT OTHER A\n*.PININFO A:I\n.ENDS\n")
     with pytest.raises(lef.LefError, match="no \\*.PININFO"):
         lef.read_schematic(path, "CELL")
+
+
+def test_internal_net_stays_out(tmp_path):
+    case = tomllib.loads((CASES / "lef" / "internal_net.toml").read_text())
+    gds, cdl = draw(case, tmp_path)
+    text = lef.write_macro(case["cell"], gds, cdl)
+    assert "PIN N" not in text
+    obstruction = text[text.index("  OBS"):]
+    assert "RECT 0.5 3 0.8 4 ;" in obstruction
+    pin_vref = text[text.index("PIN VREF"):text.index("END VREF")]
+    assert "LAYER Metal3 ;" in pin_vref and "RECT 0 2.37 1.92 2.67 ;" in pin_vref

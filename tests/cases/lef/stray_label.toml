@@ -1,7 +1,7 @@
 # A label that names no schematic port
 cell = "CASE_STRAY"
 width = 1.92
-expect = "is not a schematic port"
+expect = "is neither a port nor a net of the schematic"
 cdl = """
 .SUBCKT CASE_STRAY VDD VSS
 *.PININFO VDD:B VSS:B
