@@ -7,7 +7,10 @@ UV := $(VENV)/bin/uv
 export UV_CACHE_DIR := $(CURDIR)/.uv-cache
 export UV_PYTHON_DOWNLOADS := never
 export PYTHONPATH := $(CURDIR)
-CELLS := INV_X4 TAP FILL
+# CCDOR8 and CCDREF have no Liberty form yet
+TIMED := INV_X4 TAP FILL
+UNTIMED := CCDOR8 CCDREF
+CELLS := $(TIMED) $(UNTIMED)
 CELL ?=
 
 # Run a step and print its wall time
@@ -15,7 +18,7 @@ define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "time: $@ $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all venv cells lef views extract lib verilog compare check test signoff pending cell clean
+.PHONY: all venv cells lef views extract lib verilog compare check test signoff pending cell redraw clean
 
 all: cells lef extract lib verilog compare
 
@@ -38,6 +41,12 @@ cell: venv
 	signoff extract signoff/kodyn.toml $(CELL)
 	$(PYTHON) -m kodyn.characterise $(CELL) --output build/cell/lib
 
+# Redraw one cell, its LEF and its extraction, as a planted fault needs
+redraw: venv
+	$(PYTHON) -m kodyn.build $(CELL)
+	$(PYTHON) -m kodyn.lef $(CELL)
+	signoff extract signoff/kodyn.toml $(CELL)
+
 lef: cells
 	$(call timed,$(PYTHON) -m kodyn.lef $(CELLS))
 
@@ -52,13 +61,13 @@ extract: cells
 	$(call timed,signoff extract signoff/kodyn.toml $(CELLS))
 
 lib: extract lef
-	$(call timed,$(PYTHON) -m kodyn.characterise $(CELLS))
+	$(call timed,$(PYTHON) -m kodyn.characterise $(TIMED))
 
 verilog: lib
-	$(call timed,$(PYTHON) -m kodyn.verilog $(CELLS))
+	$(call timed,$(PYTHON) -m kodyn.verilog $(TIMED) --untimed $(UNTIMED))
 
 compare: lib
-	$(call timed,$(PYTHON) -m kodyn.compare $(CELLS))
+	$(call timed,$(PYTHON) -m kodyn.compare $(TIMED))
 
 test: all
 	$(call timed,$(PYTHON) -m pytest -v tests)

@@ -82,3 +82,23 @@ def test_arc_without_related_pin_fails(tmp_path):
     text = LIBRARY.read_text().replace('related_pin : "A";', "")
     with pytest.raises(verilog.VerilogError, match="related_pin"):
         verilog.model("OUR_INV", write_model(tmp_path), liberty.parse(text), "ours_test")
+
+
+def test_untimed_model_has_no_specify(tmp_path):
+    source = write_model(tmp_path, MODEL.replace("OUR_INV", "OUR_DOMINO"))
+    source = source.rename(tmp_path / "OUR_DOMINO.v")
+    text = verilog.model("OUR_DOMINO", source, liberty.read(LIBRARY), "ours_test", timed=False)
+    assert "  specify" not in text and "endspecify" not in text
+    assert "has no Liberty yet" in text.splitlines()[0]
+
+
+def test_untimed_cell_with_liberty_fails(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="must be timed"):
+        verilog.model("OUR_INV", write_model(tmp_path), liberty.read(LIBRARY), "ours_test", timed=False)
+
+
+def test_timed_cell_without_liberty_fails(tmp_path):
+    source = write_model(tmp_path, MODEL.replace("OUR_INV", "OUR_DOMINO"))
+    source = source.rename(tmp_path / "OUR_DOMINO.v")
+    with pytest.raises((verilog.VerilogError, LibertyError)):
+        verilog.model("OUR_DOMINO", source, liberty.read(LIBRARY), "ours_test")

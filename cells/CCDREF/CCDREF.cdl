@@ -14,5 +14,5 @@ M4 VREF VDD S VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 M3 S VREF VSS VSS sg13_lv_nmos w=0.15u l=0.26u ng=1 m=1
 
 * Hold capacitor
-MCD VSS VREF VSS VSS sg13_lv_nmos w=1.4u l=16u ng=1 m=1
+MCD VSS VREF VSS VSS sg13_lv_nmos w=1.4u l=24u ng=1 m=1
 .ENDS CCDREF
