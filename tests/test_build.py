@@ -1,10 +1,13 @@
 """Build script tests."""
 
+import re
+
 import klayout.db as db
 import pytest
 
-from conftest import CASES
-from kodyn import build
+from conftest import CASES, ROOT
+from kodyn import build, lef, template
+from kodyn.layers import LAYERS
 
 
 def test_inverter_builds(tmp_path):
@@ -29,3 +32,39 @@ def test_wrong_component_name(tmp_path):
 def test_diffusion_at_side_edge(name, tmp_path):
     with pytest.raises(ValueError, match="side edge"):
         build.build(name, tmp_path, CASES / "cells")
+
+
+@pytest.fixture(scope="module")
+def replica(tmp_path_factory):
+    path = build.build("CCDREF", tmp_path_factory.mktemp("replica"))
+    print(f"build: CCDREF -> {path}")
+    return path
+
+
+def test_replica_builds(replica):
+    layout = db.Layout()
+    layout.read(str(replica))
+    assert [cell.name for cell in layout.top_cells()] == ["CCDREF"]
+    assert layout.top_cell().child_cells() == 0
+
+
+def test_replica_labels_internal_nets(replica):
+    layout = db.Layout()
+    layout.read(str(replica))
+    top = layout.top_cell()
+    texts = top.shapes(layout.find_layer(*LAYERS["Metal1text"]))
+    names = {shape.text.string for shape in texts.each() if shape.is_text()}
+    print(f"CCDREF Metal1 labels: {sorted(names)}")
+    assert {"R", "F", "S"} <= names
+
+
+def test_replica_lef(replica):
+    text = lef.write_macro("CCDREF", replica, ROOT / "cells" / "CCDREF" / "CCDREF.cdl")
+    width = float(re.search(r"SIZE (\S+) BY", text).group(1))
+    pins = re.findall(r"^  PIN (\S+)$", text, re.MULTILINE)
+    print(f"CCDREF LEF: {width} um wide, pins {pins}")
+    assert sorted(pins) == ["VDD", "VREF", "VSS"]
+    pin = text[text.index("PIN VREF"):text.index("END VREF")]
+    assert "LAYER Metal3 ;" in pin
+    assert lef.rect(lef.dbox(template.vref(width))) in pin
+    assert "LAYER Metal3" not in text[text.index("END VREF"):]
