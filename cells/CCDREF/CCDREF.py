@@ -86,7 +86,7 @@ def merge(cell: Cell) -> None:
 
 
 @gf.cell(set_name=False)
-def CCDREF(capacitor_width: float = 1.4, capacitor_length: float = 16.0, capacitor_fingers: int = 1) -> gf.Component:
+def CCDREF(capacitor_width: float = 1.4, capacitor_length: float = 24.0, capacitor_fingers: int = 1) -> gf.Component:
     component = gf.Component("CCDREF")
     kinds = {"M8": "nmos", "MCD": "nmos", "M3": "nmos", "M4": "nmos", "M7": "pmos", "M6": "pmos", "M5": "pmos"}
     sizes = {
