@@ -149,15 +149,15 @@ def has_access(pin: db.Region, width: float) -> bool:
     return False
 
 
-def collect(layout: db.Layout, cell: db.Cell, name: str, ports: list[Port], width: float, nets: set[str] = frozenset()) -> db.Region:
-    """Fill each port's region and return all pin metal.
+def collect(layout: db.Layout, cell: db.Cell, name: str, ports: list[Port], width: float, nets: set[str] = frozenset()) -> dict[str, db.Region]:
+    """Fill each port's region and return the pin metal of each layer.
 
     Labels of internal nets that the schematic names are allowed on metal and
     stay out of the LEF.
     """
     metals = {layer: region(layout, cell, layer) for layer in METALS}
     texts = {layer: labels(layout, cell, layer) for layer in METALS}
-    pin_metal = db.Region()
+    pin_metal = {layer: db.Region() for layer in METALS}
     for port in ports:
         points = texts[port.layer].get(port.name, [])
         if not points:
@@ -180,7 +180,7 @@ def collect(layout: db.Layout, cell: db.Cell, name: str, ports: list[Port], widt
                 raise LefError(f"{name}: {port.name} does not run along its reserved Metal3 track over the whole cell")
         elif not has_access(port.region, width):
             raise LefError(f"{name}: pin {port.name} covers no Via1 landing on a track crossing")
-        pin_metal += port.region
+        pin_metal[port.layer] += port.region
     known = {port.name for port in ports}
     for layer, found in texts.items():
         for text, points in found.items():
@@ -241,7 +241,7 @@ def write_macro(name: str, gds: Path, schematic: Path) -> str:
     # Cover the remaining metal
     obstruction = []
     for layer in METALS:
-        rest = region(layout, cell, layer) - pin_metal
+        rest = region(layout, cell, layer) - pin_metal[layer]
         if not rest.is_empty():
             obstruction.append(f"    LAYER {layer} ;")
             obstruction += [f"      {rect(piece)}" for piece in rectangles(rest)]

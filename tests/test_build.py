@@ -1,10 +1,12 @@
 """Build script tests."""
 
+import re
+
 import klayout.db as db
 import pytest
 
-from conftest import CASES
-from kodyn import build
+from conftest import CASES, ROOT
+from kodyn import build, lef
 
 
 def test_inverter_builds(tmp_path):
@@ -29,3 +31,29 @@ def test_wrong_component_name(tmp_path):
 def test_diffusion_at_side_edge(name, tmp_path):
     with pytest.raises(ValueError, match="side edge"):
         build.build(name, tmp_path, CASES / "cells")
+
+
+
+@pytest.fixture(scope="module")
+def ccdor8(tmp_path_factory):
+    """Build CCDOR8 once, because gdsfactory refuses a second cell of the same name."""
+    return build.build("CCDOR8", tmp_path_factory.mktemp("ccdor8"))
+
+
+def test_ccdor8_builds(ccdor8):
+    layout = db.Layout()
+    layout.read(str(ccdor8))
+    print(f"build: CCDOR8 has top cells {[cell.name for cell in layout.top_cells()]}")
+    assert [cell.name for cell in layout.top_cells()] == ["CCDOR8"]
+    assert layout.top_cell().child_cells() == 0
+
+
+def test_ccdor8_macro(ccdor8):
+    text = lef.write_macro("CCDOR8", ccdor8, ROOT / "cells" / "CCDOR8" / "CCDOR8.cdl")
+    pins = re.findall(r"^  PIN (\S+)$", text, re.MULTILINE)
+    print(f"lef: CCDOR8 pins {pins}")
+    assert sorted(pins) == sorted([f"A{index}" for index in range(8)] + ["CLK", "VREF", "Y", "VDD", "VSS"])
+    for net in ["A", "E", "DYN", "K"]:
+        assert net not in pins
+    vref = text[text.index("  PIN VREF"):text.index("  END VREF")]
+    assert "LAYER Metal3 ;" in vref

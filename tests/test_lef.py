@@ -123,3 +123,13 @@ def test_internal_net_stays_out(tmp_path):
     assert "RECT 0.5 3 0.8 4 ;" in obstruction
     pin_vref = text[text.index("PIN VREF"):text.index("END VREF")]
     assert "LAYER Metal3 ;" in pin_vref and "RECT 0 2.37 1.92 2.67 ;" in pin_vref
+
+
+def test_obstruction_under_bias_pin(tmp_path):
+    case = tomllib.loads((CASES / "lef" / "obstruction_under_vref.toml").read_text())
+    gds, cdl = draw(case, tmp_path)
+    text = lef.write_macro(case["cell"], gds, cdl)
+    obstruction = text[text.index("  OBS"):]
+    print(obstruction)
+    assert "LAYER Metal1 ;\n      RECT 0.6 2 0.76 3 ;" in obstruction
+    assert "LAYER Metal2 ;\n      RECT 1.3 2.2 1.5 2.8 ;" in obstruction
