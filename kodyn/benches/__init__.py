@@ -1,0 +1,1 @@
+"""Measurement benches that signoff runs as commands."""
