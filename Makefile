@@ -41,11 +41,11 @@ cell: venv
 	signoff extract signoff/kodyn.toml $(CELL)
 	$(PYTHON) -m kodyn.characterise $(CELL) --output build/cell/lib
 
-# Redraw one cell, its LEF and its extraction, as a planted fault needs
+# Redraw one cell and its LEF, as a planted fault needs
+# signoff extracts the redrawn layout itself, so the fault reaches lvs and the benches.
 redraw: venv
 	$(PYTHON) -m kodyn.build $(CELL)
 	$(PYTHON) -m kodyn.lef $(CELL)
-	signoff extract signoff/kodyn.toml $(CELL)
 
 lef: cells
 	$(call timed,$(PYTHON) -m kodyn.lef $(CELLS))
