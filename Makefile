@@ -39,7 +39,7 @@ cell: venv
 	$(PYTHON) -m kodyn.build $(CELL)
 	$(PYTHON) -m kodyn.lef $(CELL)
 	signoff extract signoff/kodyn.toml $(CELL)
-	$(PYTHON) -m kodyn.characterise $(CELL) --output build/cell/lib
+	$(if $(filter $(CELL),$(UNTIMED)),@echo "cell: $(CELL) has no Liberty form yet and is not characterised",$(PYTHON) -m kodyn.characterise $(CELL) --output build/cell/lib)
 
 # Redraw one cell and its LEF, as a planted fault needs
 # signoff extracts the redrawn layout itself, so the fault reaches lvs and the benches.

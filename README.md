@@ -22,7 +22,7 @@ Build and check the library from the top folder:
 |---|---|
 | `make` | makes the virtual environment, builds every cell's GDS, writes the LEF views, extracts each cell with `signoff extract`, characterises the Liberty, writes the Verilog models and the kit comparison |
 | `make check` | runs `make`, the project's tests and `signoff run signoff/kodyn.toml`, then prints `signoff/pending` |
-| `make cell CELL=INV_X4` | builds one cell, its LEF, its extraction and its Liberty (in `build/cell/lib`) |
+| `make cell CELL=INV_X4` | builds one cell, its LEF, its extraction and its Liberty (in `build/cell/lib`); CCDOR8 and CCDREF have no Liberty yet |
 | `make redraw CELL=CCDOR8` | builds one cell's GDS and LEF only, as the planted faults need |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog and kit comparison over the committed views |
 
