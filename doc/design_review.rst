@@ -43,7 +43,7 @@ The last column names the test or run that covers each case and, in parentheses,
      - With VREF listed as a logic input, the logic check drives it to the rails. At VREF equal to VDD the keeper holds DYN at 11 mV and Y stays high where the function gives 0.
      - medium
      - VREF is a bias port, fed in logic, arcs and characterisation by a fixture that instantiates CCDREF. Liberty gives it only a direction and a capacitance.
-     - VREF is a bias port with ``bias = {VREF = "open"}`` and the fixture ``xref VREF VDD VSS CCDREF`` in the signoff configuration (step 3). The logic, liberty and arcs checks of CCDOR8 run through that fixture (step 4)
+     - VREF is a bias port with ``bias = {VREF = "open"}`` and the fixture ``xref VREF VDD VSS CCDREF`` in the signoff configuration (step 3). The logic check of CCDOR8 runs through that fixture and passes at all five corners in the CI run of step 3. Its liberty and arcs checks follow with the domino Liberty (step 4)
    * - 7
      - The central-five block cannot run through OpenROAD-flow-scripts, because its clock tree and resizer steps need a buffer cell and BUF_X8 is drawn only after the central five route.
      - medium
