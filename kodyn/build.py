@@ -49,7 +49,7 @@ def main() -> int:
     for name in arguments.cells:
         start = time.monotonic()
         path = build(name, arguments.output)
-        print(f"build: {name} -> {path.relative_to(ROOT)} in {time.monotonic() - start:.1f} s", flush=True)
+        print(f"build: {name} -> {path} in {time.monotonic() - start:.1f} s", flush=True)
     return 0
 
 

@@ -66,6 +66,16 @@ class Cell:
         """Label an internal net on metal, so that probes can reach it."""
         self.label(name, layer, x, y)
 
+    def poly_contact(self, x: float, y: float, vertical: bool = False) -> Box:
+        """Contact on a poly pad centred at (x, y), with Metal1 end caps along the wire; return the Metal1."""
+        half = rules.CONTACT_SIZE / 2
+        pad = half + rules.CONTACT_POLY_ENCLOSURE
+        self.box("GatPoly", Box(template.snap(x - pad), template.snap(y - pad), template.snap(x + pad), template.snap(y + pad)))
+        self.box("Cont", Box(template.snap(x - half), template.snap(y - half), template.snap(x + half), template.snap(y + half)))
+        metal = landing(x, y, rules.CONTACT_SIZE, 0.0, rules.METAL1_CONTACT_ENDCAP, not vertical)
+        self.box("Metal1", metal)
+        return metal
+
     def via1(self, x: float, y: float, horizontal: bool = True) -> None:
         """Via1 centred at (x, y), with Metal1 and Metal2 landings."""
         half = rules.VIA1_SIZE / 2

@@ -53,18 +53,6 @@ def gate(placed: dict) -> Box:
     return bbox(placed["GatPoly"])
 
 
-def poly_contact(cell: Cell, x: float, y: float, along: str = "x") -> Box:
-    """Contact on a poly pad centred at (x, y), with Metal1 end caps along x or y."""
-    half = rules.CONTACT_SIZE / 2
-    pad = half + rules.CONTACT_POLY_ENCLOSURE
-    cap = half + rules.METAL1_CONTACT_ENDCAP
-    cell.box("Cont", rect(x - half, y - half, x + half, y + half))
-    cell.box("GatPoly", rect(x - pad, y - pad, x + pad, y + pad))
-    metal = rect(x - cap, y - half, x + cap, y + half) if along == "x" else rect(x - half, y - cap, x + half, y + cap)
-    cell.box("Metal1", metal)
-    return metal
-
-
 @gf.cell(set_name=False)
 def CCDOR8(
     leg_width: float = 0.15,
@@ -168,7 +156,7 @@ def CCDOR8(
     contact_right = drain.left - space - rules.METAL1_CONTACT_ENDCAP
     mirror_contact_x = contact_right - half
     a_y = (a_lower_top - wire + a_lower_top) / 2
-    poly_contact(cell, mirror_contact_x, a_y)
+    cell.poly_contact(mirror_contact_x, a_y)
     cell.box("GatPoly", rect(mirror_gate.left, a_y, mirror_gate.right, mirror_gate.bottom))
     a_lower = rect(a_lower.left, a_lower.bottom, contact_right + rules.METAL1_CONTACT_ENDCAP, a_lower.top)
     cell.box("Metal1", a_lower)
@@ -181,7 +169,7 @@ def CCDOR8(
     cell.box("GatPoly", rect(diode_gate.left, a_lower.bottom, diode_gate.right, diode_gate.bottom))
 
     # Tie the gate of M1 to A
-    poly_contact(cell, diode_contact_x, a_y)
+    cell.poly_contact(diode_contact_x, a_y)
 
     # Bring out the leg gates, A0 to A3 above and A4 to A7 below
     # A pin that is only its Via1 landing falls short of rule M1.d, so every pin is made taller.
@@ -195,7 +183,7 @@ def CCDOR8(
                 cell.box("GatPoly", rect(leg_gate.left, leg_gate.top, leg_gate.right, y))
             else:
                 cell.box("GatPoly", rect(leg_gate.left, y, leg_gate.right, leg_gate.bottom))
-            poly_contact(cell, x, y, along="y")
+            cell.poly_contact(x, y, vertical=True)
             landing = template.pin_landing(first_track + index * template.SITE_WIDTH, y)
             cell.pin(f"A{row + index}", rect(min(landing.left, x - half), y - pin_height / 2, max(landing.right, x + half), y + pin_height / 2))
 
@@ -237,7 +225,7 @@ def CCDOR8(
     # Bring out CLK from the clock column
     clk_x = e_meval.right + space + half
     clk_y = clkb_y + rules.VIA1_SIZE / 2 + rules.VIA1_ENCLOSURE + space + rules.METAL1_CONTACT_ENDCAP + half
-    poly_contact(cell, clk_x, clk_y, along="y")
+    cell.poly_contact(clk_x, clk_y, vertical=True)
     clk_pin = template.pin_landing(template.vertical_track(8), template.horizontal_track(3))
     cell.box("Metal1", rect(clk_x - half, clk_y - half - rules.METAL1_CONTACT_ENDCAP, clk_pin.right, clk_y - half - rules.METAL1_CONTACT_ENDCAP + wire))
     cell.pin("CLK", clk_pin)
@@ -261,7 +249,7 @@ def CCDOR8(
     # Drive Mdis from CLKB
     discharge_gate = gate(discharge_nmos)
     clkb_wire_y = clkb_bottom + wire / 2
-    discharge_contact = poly_contact(cell, dyn.left - space - rules.METAL1_CONTACT_ENDCAP - half, clkb_wire_y)
+    discharge_contact = cell.poly_contact(dyn.left - space - rules.METAL1_CONTACT_ENDCAP - half, clkb_wire_y)
     cell.box("GatPoly", rect(discharge_gate.left, discharge_gate.top, discharge_gate.right, clkb_wire_y))
     clkb_wire = rect(hop_x, clkb_bottom, discharge_contact.right, clkb_bottom + wire)
     cell.box("Metal1", clkb_wire)
@@ -271,7 +259,7 @@ def CCDOR8(
     keeper_gate = gate(keeper_nmos)
     dynb_bottom = max(strip.top for placed in (keeper_nmos, bias_nmos) for strip in strips(placed)) + space
     dynb_wire_y = dynb_bottom + wire / 2
-    keeper_contact = poly_contact(cell, dyn.right + space + rules.METAL1_CONTACT_ENDCAP + half, dynb_wire_y)
+    keeper_contact = cell.poly_contact(dyn.right + space + rules.METAL1_CONTACT_ENDCAP + half, dynb_wire_y)
     cell.box("GatPoly", rect(keeper_gate.left, keeper_gate.top, keeper_gate.right, dynb_wire_y))
 
     # Bring VREF down to Mk2
@@ -284,14 +272,14 @@ def CCDOR8(
     cell.box("Metal1", rect(vref_landing.left, vref_landing.bottom, vref_landing.right, vref_landing.bottom + across(rules.METAL1_AREA, vref_landing.width)))
     cell.box("Metal2", rect(vref_x - metal2, vref_y, vref_x + metal2, template.vref_y()))
     bias_x = (bias_gate.left + bias_gate.right) / 2
-    poly_contact(cell, bias_x, vref_y)
+    cell.poly_contact(bias_x, vref_y)
     cell.box("GatPoly", rect(bias_gate.left, bias_gate.top, bias_gate.right, vref_y))
 
     # Place the first pMOS and drive both first-inverter gates from DYN
     first_pmos = cell.device("pmos", mirror_right + rules.ACTIVE_SPACE, pmos_y, **mos(first_pmos_width, length))
     first_vdd, dynb_pmos = strips(first_pmos)
     first_gate = gate(first_pmos)
-    first_contact = poly_contact(cell, dynb_pmos.left - space - rules.METAL1_CONTACT_ENDCAP - half, a_y)
+    first_contact = cell.poly_contact(dynb_pmos.left - space - rules.METAL1_CONTACT_ENDCAP - half, a_y)
     cell.box("Metal1", rect(drain.left, a_y - wire / 2, first_contact.right, a_y + wire / 2))
     cell.box("GatPoly", rect(first_gate.left, a_y, first_gate.right, first_gate.bottom))
     jog_bottom = vref_y + half + rules.CONTACT_POLY_ENCLOSURE + rules.POLY_SPACE
@@ -320,7 +308,7 @@ def CCDOR8(
     dynb_nmos = strips(first_nmos)[1]
     dynb_y = a_y - wire
     second_gate = gate(second_pmos)
-    second_contact = poly_contact(cell, yb_pmos.left - space - rules.METAL1_CONTACT_ENDCAP - half, dynb_y)
+    second_contact = cell.poly_contact(yb_pmos.left - space - rules.METAL1_CONTACT_ENDCAP - half, dynb_y)
     cell.box("GatPoly", rect(second_gate.left, dynb_y, second_gate.right, second_gate.bottom))
     cell.box("Metal1", rect(dynb_pmos.left, dynb_y - wire / 2, dynb_pmos.right, dynb_pmos.top))
     cell.box("Metal1", rect(dynb_pmos.left, dynb_y - wire / 2, second_contact.right, dynb_y + wire / 2))
@@ -348,7 +336,7 @@ def CCDOR8(
     output_vss, y_nmos = strips(output_nmos)
     output_pmos_gate = gate(output_pmos)
     yb_y = dynb_y - wire - space
-    output_contact = poly_contact(cell, y_nmos.left - space - rules.METAL1_CONTACT_ENDCAP - half, yb_y)
+    output_contact = cell.poly_contact(y_nmos.left - space - rules.METAL1_CONTACT_ENDCAP - half, yb_y)
     cell.box("GatPoly", rect(min(output_gate.left, output_pmos_gate.left), output_gate.top, max(output_gate.right, output_pmos_gate.right), output_pmos_gate.bottom))
     cell.box("Metal1", rect(yb_nmos.left, yb_y - wire / 2, output_contact.right, yb_y + wire / 2))
 

@@ -47,18 +47,6 @@ def shared(left: dict[str, db.Region], right: dict[str, db.Region]) -> float:
     return left_contact.left - right_contact.left
 
 
-def poly_contact(cell: Cell, x: float, y: float, vertical: bool = False) -> Box:
-    """Contact on a poly pad, with Metal1 end caps along the wire; return the Metal1."""
-    half = rules.CONTACT_SIZE / 2
-    cell.box("GatPoly", Box(template.snap(x - PAD), template.snap(y - PAD), template.snap(x + PAD), template.snap(y + PAD)))
-    cell.box("Cont", Box(template.snap(x - half), template.snap(y - half), template.snap(x + half), template.snap(y + half)))
-    along, across = WIRE / 2, half
-    half_x, half_y = (across, along) if vertical else (along, across)
-    metal = Box(template.snap(x - half_x), template.snap(y - half_y), template.snap(x + half_x), template.snap(y + half_y))
-    cell.box("Metal1", metal)
-    return metal
-
-
 def drop(cell: Cell, x: float, y: float) -> None:
     """Bring VREF from its Metal3 track down to Metal1 at (x, y)."""
     track = template.vref_y()
@@ -182,7 +170,7 @@ def CCDREF(capacitor_width: float = 1.4, capacitor_length: float = 24.0, capacit
     for finger in fingers:
         cell.box("GatPoly", Box(finger.left, finger.top, finger.right, contact_y))
     cell.box("GatPoly", Box(fingers[0].left, template.snap(contact_y - PAD), fingers[-1].right, template.snap(contact_y + PAD)))
-    landing = poly_contact(cell, (fingers[1].right + fingers[2].left) / 2, contact_y, vertical=True)
+    landing = cell.poly_contact((fingers[1].right + fingers[2].left) / 2, contact_y, vertical=True)
     cell.box("Metal1", Box(landing.left, landing.bottom, landing.right, top))
 
     # Join the M7 sources and the M6 drain as R
@@ -196,7 +184,7 @@ def CCDREF(capacitor_width: float = 1.4, capacitor_length: float = 24.0, capacit
     # Join the gates of M6 and M5 to R below the pMOS
     drain = metal["M6"][0]
     r_contact = template.snap(pmos_bottom - rules.CONTACT_POLY_ACTIVE_SPACE - rules.CONTACT_SIZE / 2)
-    landing = poly_contact(cell, (drain.left + drain.right) / 2, r_contact, vertical=True)
+    landing = cell.poly_contact((drain.left + drain.right) / 2, r_contact, vertical=True)
     cell.box("Metal1", Box(drain.left, landing.bottom, drain.right, strap.bottom))
     bar_top = template.snap(pmos_bottom - rules.POLY_ACTIVE_SPACE)
     cell.box("GatPoly", Box(template.snap(landing.left - rules.CONTACT_POLY_ENCLOSURE), template.snap(bar_top - rules.POLY_WIDTH), poly["M5"][0].right, bar_top))
@@ -212,13 +200,13 @@ def CCDREF(capacitor_width: float = 1.4, capacitor_length: float = 24.0, capacit
     x = (drain.left + drain.right) / 2
     if not poly["MCD"][0].left + PAD <= x <= poly["MCD"][-1].right - PAD:
         raise ValueError("the M5 drain does not lie over the MCD gate")
-    landing = poly_contact(cell, x, vref_contact)
+    landing = cell.poly_contact(x, vref_contact)
     cell.box("Metal1", Box(drain.left, landing.bottom, drain.right, drain.bottom))
     drop(cell, x, template.snap(drain.bottom + VIA_LANDING))
 
     # Take the M4 drain to the M3 gate and to the VREF track
     gate = poly["M3"][0]
-    landing = poly_contact(cell, (gate.left + gate.right) / 2, vref_contact)
+    landing = cell.poly_contact((gate.left + gate.right) / 2, vref_contact)
     drain = metal["M4"][1]
     cell.box("Metal1", Box(landing.left, landing.bottom, drain.right, landing.top))
     cell.box("Metal1", Box(drain.left, drain.top, drain.right, landing.top))
@@ -230,7 +218,7 @@ def CCDREF(capacitor_width: float = 1.4, capacitor_length: float = 24.0, capacit
     gate = poly["M4"][0]
     vdd_contact = template.snap(via + VIA_LANDING + rules.METAL1_SPACE + WIRE / 2)
     cell.box("GatPoly", Box(gate.left, gate.top, gate.right, vdd_contact))
-    landing = poly_contact(cell, (gate.left + gate.right) / 2, vdd_contact, vertical=True)
+    landing = cell.poly_contact((gate.left + gate.right) / 2, vdd_contact, vertical=True)
     cell.box("Metal1", Box(landing.left, landing.bottom, landing.right, top))
 
     # Lengthen S to meet rule M1.d
