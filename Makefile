@@ -66,8 +66,9 @@ lib: extract lef
 verilog: lib
 	$(call timed,$(PYTHON) -m kodyn.verilog $(TIMED) --untimed $(UNTIMED))
 
+# Compare each timed cell with the kit, CCDOR8 with the kit's static tree at every Liberty corner
 compare: lib
-	$(call timed,$(PYTHON) -m kodyn.compare $(TIMED))
+	$(call timed,$(PYTHON) -m kodyn.compare $(TIMED) --untimed $(UNTIMED))
 
 test: all
 	$(call timed,$(PYTHON) -m pytest -v tests)

@@ -3,11 +3,15 @@
 import argparse
 import itertools
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
+from kodyn import sta, tree
 from kodyn.characterise import corners, liberty
 from kodyn.characterise.liberty import Group, LibertyError
 from kodyn.characterise.logic import Function, FunctionError
+from kodyn.lookup import CompareError, attribute, check_units, leakage_at, lookup
+from kodyn.sta import StaError
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = {"INV_X4": "sg13g2_inv_4"}
@@ -15,10 +19,7 @@ KIT_CELLS = {"INV_X4": "sg13g2_inv_4"}
 # Operating points of the comparison
 SLEW_NS = 0.05
 LOADS_PF = (0.01, 0.1)
-
-
-class CompareError(ValueError):
-    pass
+LOAD_PF = 0.01  # the one load of a tree comparison
 
 
 def kit_liberty(corner: str) -> Path:
@@ -37,26 +38,8 @@ def leakage_by_state(cell: Group) -> dict[tuple[bool, ...], float]:
     for bits in itertools.product((False, True), repeat=len(inputs)):
         values = dict(zip(inputs, bits))
         values.update({name: function(values) for name, function in functions.items()})
-        matches = []
-        for group in cell.find("leakage_power"):
-            try:
-                if Function(group.attributes["when"])(values):
-                    matches.append(float(group.attributes["value"]))
-            except (KeyError, FunctionError) as error:
-                raise CompareError(f"{cell.names[0]}: unreadable leakage state ({error})") from error
-        if len(matches) != 1:
-            raise CompareError(f"{cell.names[0]}: {len(matches)} leakage states match {values}, expected one")
-        states[bits] = matches[0]
+        states[bits] = leakage_at(cell, values)
     return states
-
-
-def attribute(group: Group, name: str) -> float:
-    try:
-        return float(group.attributes[name])
-    except KeyError:
-        raise CompareError(f"{group.kind} ({', '.join(group.names)}) has no {name}") from None
-    except ValueError:
-        raise CompareError(f"{group.kind} ({', '.join(group.names)}): {name} is no number") from None
 
 
 def figures(library: Group, name: str) -> dict[str, float]:
@@ -109,26 +92,266 @@ def report(cell: str, kit_cell: str, ours: Group, kit: Group, corner: str, revis
     return "\n".join(lines) + "\n"
 
 
+# Domino cells against kit trees
+
+@dataclass
+class Domino:
+    area: float  # um²
+    evaluate: float  # ns, CLK rising to Y falling
+    precharge: float  # ns, CLK falling to Y rising
+    input_delay: float  # ns, the slowest input falling to Y falling
+    input_pin: str
+    energy: float  # pJ per evaluation, the load's C·V² included
+    idle: float | None  # pJ per cycle without a hit, where CLK has hidden power
+    leakage: float  # pW in the hold state
+
+
+@dataclass
+class Comparison:
+    name: str
+    domino: Domino
+    tree: tree.Figures
+    gates: list[tree.Instance]
+    revision: str
+
+
+def revision(kit: Group) -> str:
+    return str(kit.attributes.get("revision", "unknown")).strip("$ ").replace("Revision: ", "")
+
+
+def clock_pin(cell: Group) -> Group:
+    clocks = [pin for pin in pins(cell, "input") if str(pin.attributes.get("clock", "false")).lower() == "true"]
+    if len(clocks) != 1:
+        raise CompareError(f"{cell.names[0]} has {len(clocks)} pins with clock : true, expected one")
+    return clocks[0]
+
+
+def output_pin(cell: Group) -> Group:
+    outputs = pins(cell, "output")
+    if len(outputs) != 1:
+        raise CompareError(f"{cell.names[0]} has {len(outputs)} outputs, expected one")
+    return outputs[0]
+
+
+def slowest(library: Group, arcs: list[Group], kind: str) -> tuple[float, Group]:
+    """The largest value of one table kind over several timing groups, with its group."""
+    found = None
+    for arc in arcs:
+        value = lookup(library, arc.one(kind), SLEW_NS, LOAD_PF)
+        if found is None or value > found[0]:
+            found = (value, arc)
+    if found is None:
+        raise CompareError(f"no timing group to read {kind} from")
+    return found
+
+
+def energy_sum(library: Group, group: Group) -> float:
+    return sum(lookup(library, group.one(kind), SLEW_NS, LOAD_PF) for kind in ("rise_power", "fall_power"))
+
+
+def domino_figures(library: Group, name: str, vdd: float) -> Domino:
+    cell = library.one("cell", name)
+    clock = clock_pin(cell)
+    output = output_pin(cell)
+    clock_name, output_name = clock.names[0], output.names[0]
+
+    # Read the delays from CLK and from the inputs
+    arcs = output.find("timing")
+    from_clock = [arc for arc in arcs if arc.attributes.get("related_pin") == clock_name]
+    from_inputs = [arc for arc in arcs if arc.attributes.get("related_pin") not in (None, clock_name)]
+    if not from_clock or not from_inputs:
+        raise CompareError(f"{name}: {output_name} needs timing groups from {clock_name} and from its inputs")
+    evaluate, _ = slowest(library, from_clock, "cell_fall")
+    precharge, _ = slowest(library, from_clock, "cell_rise")
+    input_delay, arc = slowest(library, from_inputs, "cell_fall")
+
+    # Sum the energy of a hit and of an idle cycle
+    groups = [group for group in output.find("internal_power") if group.attributes.get("related_pin") == clock_name]
+    if len(groups) != 1:
+        raise CompareError(f"{name}: {len(groups)} internal_power groups of {output_name} related to"
+                           f" {clock_name}, expected one")
+    energy = energy_sum(library, groups[0]) + LOAD_PF * vdd * vdd
+    hidden = clock.find("internal_power")
+    if len(hidden) > 1:
+        raise CompareError(f"{name}: {len(hidden)} internal_power groups on {clock_name}, expected one")
+    idle = energy_sum(library, hidden[0]) if hidden else None
+
+    # Read the leakage of the hold state
+    state = {pin.names[0]: True for pin in pins(cell, "input")}
+    try:
+        state[output_name] = Function(output.attributes["function"])(state)
+    except (KeyError, FunctionError) as error:
+        raise CompareError(f"{name}: unreadable function of {output_name} ({error})") from error
+    leakage = leakage_at(cell, state)
+    return Domino(attribute(cell, "area"), evaluate, precharge, input_delay, arc.attributes["related_pin"],
+                  energy, idle, leakage)
+
+
+def measure(cell: str, library: Group, kit: Group, kit_path: Path, corner: corners.Corner, work: Path) -> Comparison:
+    """Both sides of a tree comparison at one corner."""
+    check_units(library, corner.vdd)
+    check_units(kit, corner.vdd)
+    domino = domino_figures(library, cell, corner.vdd)
+    cell_group = library.one("cell", cell)
+    output = output_pin(cell_group)
+    gates = tree.instances(tree.TREES[cell], kit)
+    try:
+        function = Function(output.attributes["function"])
+    except (KeyError, FunctionError) as error:
+        raise CompareError(f"{cell}: unreadable function of {output.names[0]} ({error})") from error
+    tree.check_function(kit, gates, function, {clock_pin(cell_group).names[0]: True})
+    static = tree.figures(cell, gates, kit, kit_path, work / cell / corner.name, SLEW_NS, LOAD_PF, corner.vdd)
+    return Comparison(corner.name, domino, static, gates, revision(kit))
+
+
+def ratio(ours: float, theirs: float) -> str:
+    return f"{ours / theirs:.2f}" if theirs else "n/a"
+
+
+def corner_table(cell: str, found: Comparison) -> list[str]:
+    domino, static = found.domino, found.tree
+    rows = [
+        ("Area (um²)", domino.area, static.area),
+        ("Evaluate delay against the tree's worst path (ps)", domino.evaluate * 1000, static.worst.arrival * 1000),
+        ("Pre-charge delay, CLK falling to Y rising (ps)", domino.precharge * 1000, None),
+        (f"Input delay, {domino.input_pin} falling to Y falling (ps)", domino.input_delay * 1000, None),
+        ("Energy per evaluation (fJ)", domino.energy * 1000, static.energy * 1000),
+    ]
+    if domino.idle is not None:
+        rows.append(("Energy of an idle cycle (fJ)", domino.idle * 1000, None))
+    rows.append(("Leakage with every input high (pW)", domino.leakage, static.leakage))
+    lines = [f"| Figure | {cell} | Static tree | {cell} over tree |", "|---|---|---|---|"]
+    for label, ours, theirs in rows:
+        if theirs is None:
+            lines.append(f"| {label} | {ours:.4g} | n/a | n/a |")
+        else:
+            lines.append(f"| {label} | {ours:.4g} | {theirs:.4g} | {ratio(ours, theirs)} |")
+    return lines
+
+
+def verdict(cell: str, found: Comparison) -> str:
+    evaluate, worst = found.domino.evaluate * 1000, found.tree.worst
+    path = f"{worst.start} {'rising' if worst.edge == 'rise' else 'falling'} to Y" \
+           f" {'rising' if worst.end.edge == 'rise' else 'falling'}"
+    arrival = worst.arrival * 1000
+    if f"{evaluate:.4g}" == f"{arrival:.4g}":
+        return f"At {found.name} both take {arrival:.4g} ps, {cell} from CLK rising to Y falling and the tree on its" \
+               f" worst path ({path})."
+    if evaluate > arrival:
+        return f"At {found.name} the static tree is faster. Its worst path ({path}) takes {arrival:.4g} ps," \
+               f" and {cell} takes {evaluate:.4g} ps from CLK rising to Y falling, {evaluate / arrival:.2f} times as long."
+    return f"At {found.name} {cell} is faster. It takes {evaluate:.4g} ps from CLK rising to Y falling, and the" \
+           f" tree's worst path ({path}) takes {arrival:.4g} ps, {arrival / evaluate:.2f} times as long."
+
+
+def tree_report(cell: str, static: tree.Tree, found: list[Comparison], version: str) -> str:
+    names = [entry.name for entry in found]
+    revisions = sorted({entry.revision for entry in found})
+    gates = found[0].gates
+    inputs = tree.inputs(gates)
+    spans = [f"{list(gate.inputs.values())[0]} to {list(gate.inputs.values())[-1]}" for gate in gates[:-1]]
+    first = f"{tree.COUNTS.get(static.count, static.count)} {static.first}".capitalize()
+    lines = [
+        f"# {cell} against {static.title}",
+        "",
+        f"Generated by kodyn.compare from the kodyn Liberty that `make lib` characterises (kodyn_CORNER.lib) and"
+        f" the kit's sg13g2_stdcell_CORNER.lib (revision {', '.join(revisions)}), with the tree timed by"
+        f" OpenSTA {version}, at {', '.join(names[:-1])} and {names[-1]}. Do not edit. Every CI run writes this"
+        " page again, and signoff's rebuilt check holds the committed copy equal to it.",
+        "",
+        f"While CLK is high, {cell} computes Y = {inputs[0]} & ... & {inputs[-1]}, so Y falls when any input is"
+        f" low. The static tree computes the same function with kit cells. {first}, on"
+        f" {', '.join(spans[:-1])} and {spans[-1]}, drive one {static.last}. Both are compared at"
+        f" {SLEW_NS * 1000:g} ps input slew and {LOAD_PF * 1000:g} fF on Y.",
+        "",
+        "## How the figures are taken",
+        "",
+        f"The {cell} figures are read from its Liberty by bilinear interpolation, as OpenSTA reads them. The tree"
+        f" is timed by OpenSTA on the kit's Liberty with set_input_transition {SLEW_NS:g} on every input and"
+        f" set_load {LOAD_PF:g} on Y, without wire load. Its delay is the latest arrival at Y over every input"
+        " and both edges. OpenSTA loads each internal net with the upper end of the kit's rise or fall"
+        f" capacitance range of the {static.last} input, as it does for a max path. It also carries the slowest"
+        " slew at each net over every arc into it, so the second stage is timed, and its energy read, at that"
+        " slew and not at the slew of the path.",
+        "",
+        f"The delay row sets the evaluate delay of {cell} (CLK rising to Y falling) against the tree's worst"
+        " path, because an input that is set up before CLK rises reaches Y through the evaluate delay. The"
+        f" input delay is the slowest input of {cell} falling to Y falling while CLK is already high.",
+        "",
+        "Energy per evaluation is the energy drawn from VDD for one hit and its return, the load's C·VDD²"
+        f" included. For {cell} that is one clock cycle in which one input is low, so that Y falls in"
+        " evaluate and rises in pre-charge. It is the sum of rise_power and fall_power in the internal_power"
+        f" group of Y related to CLK, plus {LOAD_PF * 1000:g} fF × VDD². For the tree it is the input of the"
+        f" worst path falling and rising again, so that its {static.first} output rises and falls and Y falls"
+        f" and rises. It is the internal energy of the {static.first} and {static.last} arcs on those two"
+        " paths, read at the slews and loads that OpenSTA reports, plus C·VDD² of the internal net and of the"
+        " load. Energy drawn through the input pins comes from their drivers and is counted on neither side.",
+    ]
+    if any(entry.domino.idle is not None for entry in found):
+        lines += [
+            "",
+            f"An idle cycle of {cell} (no hit) costs the hidden energy of CLK, which is the sum of rise_power"
+            " and fall_power in the internal_power group of pin CLK. The tree has no clock and draws only"
+            " leakage in a cycle without a hit.",
+        ]
+    lines += [
+        "",
+        f"Leakage is taken with every input high. For {cell} that is the hold state with CLK high, and for"
+        " the tree it is the sum of the kit's leakage_power states that its cells take then.",
+    ]
+    for entry in found:
+        lines += ["", f"## {entry.name}", "", *corner_table(cell, entry), "", verdict(cell, entry)]
+    return "\n".join(lines) + "\n"
+
+
+def tree_page(cell: str, lib: Path, work: Path, read) -> str:
+    found = []
+    for corner in corners.pick(corners.LIBERTY):
+        library = read(lib / f"kodyn_{corner.name}.lib")
+        kit_path = kit_liberty(corner.name)
+        found.append(measure(cell, library, read(kit_path), kit_path, corner, work))
+        print(f"compare: {cell} at {corner.name}, evaluate {found[-1].domino.evaluate * 1000:.4g} ps,"
+              f" tree {found[-1].tree.worst.arrival * 1000:.4g} ps", flush=True)
+    return tree_report(cell, tree.TREES[cell], found, sta.version())
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(prog="python -m kodyn.compare", description=__doc__)
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--untimed", nargs="*", default=[], help="cells with no Liberty yet")
     parser.add_argument("--lib", type=Path, default=ROOT / "build" / "lib")
     parser.add_argument("--output", type=Path, default=ROOT / "build" / "doc" / "compare")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "compare", help="OpenSTA run folders")
     arguments = parser.parse_args()
+
+    libraries: dict[Path, Group] = {}
+
+    def read(path: Path) -> Group:
+        if path not in libraries:
+            libraries[path] = liberty.read(path)
+        return libraries[path]
 
     corner = corners.LIBERTY[0]
     try:
-        ours = liberty.read(arguments.lib / f"kodyn_{corner}.lib")
-        kit = liberty.read(kit_liberty(corner))
-        revision = str(kit.attributes.get("revision", "unknown")).strip("$ ").replace("Revision: ", "")
+        ours_path = arguments.lib / f"kodyn_{corner}.lib"
         arguments.output.mkdir(parents=True, exist_ok=True)
         for cell in arguments.cells:
-            if cell not in KIT_CELLS:
-                continue
             path = arguments.output / f"{cell}.md"
-            path.write_text(report(cell, KIT_CELLS[cell], ours, kit, corner, revision))
-            print(f"compare: {cell} against {KIT_CELLS[cell]} -> {path}", flush=True)
-    except (LibertyError, CompareError, corners.CornerError) as error:
+            if cell in KIT_CELLS:
+                kit = read(kit_liberty(corner))
+                path.write_text(report(cell, KIT_CELLS[cell], read(ours_path), kit, corner, revision(kit)))
+                print(f"compare: {cell} against {KIT_CELLS[cell]} -> {path}", flush=True)
+            elif cell in tree.TREES:
+                path.write_text(tree_page(cell, arguments.lib, arguments.work, read))
+                print(f"compare: {cell} against {tree.TREES[cell].title} -> {path}", flush=True)
+        for cell in arguments.untimed:
+            if cell in arguments.cells:
+                raise CompareError(f"{cell} is named both timed and untimed")
+            if cell in tree.TREES or cell in KIT_CELLS:
+                if read(ours_path).find("cell", cell):
+                    raise CompareError(f"{cell} has Liberty in {ours_path.name}, so it must be compared")
+                print(f"compare: {cell} has no Liberty yet, so its page is not written", flush=True)
+    except (LibertyError, CompareError, StaError, corners.CornerError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,121 @@
+"""Liberty look-ups for the comparison pages."""
+
+import bisect
+
+from kodyn.characterise import liberty
+from kodyn.characterise.liberty import Group, LibertyError
+from kodyn.characterise.logic import Function
+
+# Units that the pages assume, as the reader returns them
+UNITS = {
+    "time_unit": "1ns",
+    "voltage_unit": "1V",
+    "leakage_power_unit": "1pW",
+    "capacitive_load_unit": [["1", "pf"]],
+}
+AXES = {
+    "input_net_transition": "slew",
+    "input_transition_time": "slew",
+    "total_output_net_capacitance": "load",
+}
+
+
+class CompareError(ValueError):
+    pass
+
+
+def label(group: Group) -> str:
+    return f"{group.kind} ({', '.join(group.names)})"
+
+
+def attribute(group: Group, name: str) -> float:
+    try:
+        return float(group.attributes[name])
+    except KeyError:
+        raise CompareError(f"{label(group)} has no {name}") from None
+    except (TypeError, ValueError):
+        raise CompareError(f"{label(group)}: {name} is no number") from None
+
+
+def check_units(library: Group, vdd: float):
+    """Energy tables are then in pJ (V² times pF), which both libraries rely on."""
+    for name, unit in UNITS.items():
+        found = library.attributes.get(name)
+        if isinstance(found, list):
+            found = [[part.strip().lower() for part in entry] for entry in found]
+        if found != unit:
+            raise CompareError(f"library {library.names[0]}: {name} is {found!r}, expected {unit!r}")
+    nominal = attribute(library, "nom_voltage")
+    if abs(nominal - vdd) > 1e-6:
+        raise CompareError(f"library {library.names[0]}: nom_voltage {nominal} V, but the corner has {vdd} V")
+
+
+def one_dimensional(indices: list[float], values: list[float], point: float, axis: str) -> float:
+    if not indices[0] <= point <= indices[-1]:
+        raise LibertyError(f"{axis} {point} lies outside the table's {indices[0]} to {indices[-1]}")
+    if len(indices) == 1:
+        return values[0]
+    upper = min(max(bisect.bisect_left(indices, point), 1), len(indices) - 1)
+    lower = upper - 1
+    along = (point - indices[lower]) / (indices[upper] - indices[lower])
+    return values[lower] * (1 - along) + values[upper] * along
+
+
+def lookup(library: Group, table: Group, slew: float, load: float) -> float:
+    """A table's value at one slew and load, with its axes taken from its template."""
+    if not table.names:
+        raise CompareError(f"{table.kind} names no template")
+    template_name = table.names[0]
+    try:
+        rows = [liberty.values(row) for row in table.attributes["values"][0]]
+    except (KeyError, IndexError):
+        raise CompareError(f"{table.kind} ({template_name}) has no values") from None
+    if template_name == "scalar":
+        if len(rows) != 1 or len(rows[0]) != 1:
+            raise CompareError(f"{table.kind} (scalar) holds more than one value")
+        return rows[0][0]
+    kind = "power_lut_template" if table.kind.endswith("_power") else "lu_table_template"
+    template = library.one(kind, template_name)
+    axes = []
+    for number in (1, 2, 3):
+        variable = template.attributes.get(f"variable_{number}")
+        if variable is None:
+            break
+        if variable not in AXES:
+            raise CompareError(f"{label(template)}: variable_{number} {variable} is neither slew nor load")
+        axes.append(AXES[variable])
+    point = {"slew": slew, "load": load}
+
+    # Take the indices from the table, else from its template
+    def index(number: int) -> list[float]:
+        for source in (table, template):
+            if f"index_{number}" in source.attributes:
+                return liberty.values(source.attributes[f"index_{number}"][0][0])
+        raise CompareError(f"{table.kind} ({template_name}) has no index_{number}")
+
+    if len(axes) == 1:
+        indices = index(1)
+        flat = [value for row in rows for value in row]
+        if len(flat) != len(indices):
+            raise CompareError(f"{table.kind} ({template_name}) holds {len(flat)} values for {len(indices)} indices")
+        return one_dimensional(indices, flat, point[axes[0]], axes[0])
+    if sorted(axes) != ["load", "slew"]:
+        raise CompareError(f"{label(template)} has axes {axes}, expected slew and load")
+    first, second = index(1), index(2)
+    if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
+        raise CompareError(f"{table.kind} ({template_name}) is not {len(first)} by {len(second)}")
+    return liberty.interpolate(liberty.Table(first, second, rows), point[axes[0]], point[axes[1]])
+
+
+def leakage_at(cell: Group, values: dict[str, bool]) -> float:
+    """Leakage in pW of the one state whose when string holds for these pin values."""
+    matches = []
+    for group in cell.find("leakage_power"):
+        try:
+            if Function(group.attributes["when"])(values):
+                matches.append(float(group.attributes["value"]))
+        except (KeyError, ValueError) as error:
+            raise CompareError(f"{cell.names[0]}: unreadable leakage state ({error})") from error
+    if len(matches) != 1:
+        raise CompareError(f"{cell.names[0]}: {len(matches)} leakage states match {values}, expected one")
+    return matches[0]

@@ -13,6 +13,7 @@ You need these tools on the machine:
 | `signoff` | the project's sign-off (DRC, abutment, LVS, extraction, LEF, logic, Liberty, benches) |
 | KLayout, Magic, Netgen | called by `signoff` |
 | ngspice 45 | called by `signoff` and by the characteriser |
+| OpenSTA 3.1.0 (`sta`) | times the kit's static tree that CCDOR8 is compared with |
 | Python 3.12 | the virtual environment (set `PYTHON312` if it is not at the default path) |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | PCells, rule decks and models |
 
