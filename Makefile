@@ -7,9 +7,9 @@ UV := $(VENV)/bin/uv
 export UV_CACHE_DIR := $(CURDIR)/.uv-cache
 export UV_PYTHON_DOWNLOADS := never
 export PYTHONPATH := $(CURDIR)
-# CCDOR8 and CCDREF have no Liberty form yet
-TIMED := INV_X4 TAP FILL
-UNTIMED := CCDOR8 CCDREF
+# Cells drawn before their Liberty form exists get a model with no specify block
+TIMED := INV_X4 TAP FILL CCDREF CCDOR8
+UNTIMED :=
 CELLS := $(TIMED) $(UNTIMED)
 CELL ?=
 

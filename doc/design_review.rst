@@ -213,3 +213,21 @@ A schematic trial of step 3 showed one more case, which concerns the keeper benc
      - medium
      - The keeper bench reaches every DC point by a DC sweep of CLK from low to high, which is the path that the circuit takes into evaluate.
      - Keeper bench test of a sweep that stops short of the hold state, which must fail (step 3)
+
+Input setup of the CCD gate
+---------------------------
+
+The characterisation of step 4 showed one more case, on the extracted CCDOR8 at typ with its own CCDREF and 1 fF on Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 8 36 20
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - An input that rises shortly after CLK leaves node A low once its leg is off, and A recovers only through M1, which M2 mirrors into DYN. With the input rising 0.25 ns after CLK, Y stayed high for 10 ns and switched before 20 ns. A setup taken over a 5 ns evaluate (-0.28 ns) let such an input pass, and a second simulation over a longer evaluate switched Y at that figure. Even with the input rising 0.3 ns before CLK, DYN drifted to 0.37 V over 2 us while Y held.
+     - high
+     - The setup is stated for an evaluate phase of 100 ns, and each bisection trial watches Y for 200 ns, as the characterisation guide states under Domino cells. The gate itself is unchanged. A long stop in evaluate after a late input is outside what the figure covers.
+     - Characteriser test of the setup on time and 30% late through 100 ns of evaluate (step 4)

@@ -21,6 +21,9 @@ SLEW_NS = 0.05
 LOADS_PF = (0.01, 0.1)
 LOAD_PF = 0.01  # the one load of a tree comparison
 
+# Evaluate time of the example in the held-hit paragraph
+EVALUATE_NS = 5.0
+
 
 def kit_liberty(corner: str) -> Path:
     return corners.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
@@ -104,6 +107,7 @@ class Domino:
     energy: float  # pJ per evaluation, the load's C·V² included
     idle: float | None  # pJ per cycle without a hit, where CLK has hidden power
     leakage: float  # pW in the hold state
+    held: float  # pW while one input is low in evaluate, the largest over the inputs
 
 
 @dataclass
@@ -179,12 +183,22 @@ def domino_figures(library: Group, name: str, vdd: float) -> Domino:
     # Read the leakage of the hold state
     state = {pin.names[0]: True for pin in pins(cell, "input")}
     try:
-        state[output_name] = Function(output.attributes["function"])(state)
+        function = Function(output.attributes["function"])
+        state[output_name] = function(state)
     except (KeyError, FunctionError) as error:
         raise CompareError(f"{name}: unreadable function of {output_name} ({error})") from error
     leakage = leakage_at(cell, state)
+
+    # Read the power of a hit held in evaluate, one input low at a time
+    held = []
+    for pin in (pin for pin in function.pins if pin != clock_name):
+        low = {**state, pin: False}
+        low[output_name] = function(low)
+        held.append(leakage_at(cell, low))
+    if not held:
+        raise CompareError(f"{name}: no input of {output_name} to hold a hit with")
     return Domino(attribute(cell, "area"), evaluate, precharge, input_delay, arc.attributes["related_pin"],
-                  energy, idle, leakage)
+                  energy, idle, leakage, max(held))
 
 
 def measure(cell: str, library: Group, kit: Group, kit_path: Path, corner: corners.Corner, work: Path) -> Comparison:
@@ -220,6 +234,7 @@ def corner_table(cell: str, found: Comparison) -> list[str]:
     if domino.idle is not None:
         rows.append(("Energy of an idle cycle (fJ)", domino.idle * 1000, None))
     rows.append(("Leakage with every input high (pW)", domino.leakage, static.leakage))
+    rows.append(("Power while a hit is held in evaluate (uW)", domino.held / 1e6, None))
     lines = [f"| Figure | {cell} | Static tree | {cell} over tree |", "|---|---|---|---|"]
     for label, ours, theirs in rows:
         if theirs is None:
@@ -298,6 +313,12 @@ def tree_report(cell: str, static: tree.Tree, found: list[Comparison], version: 
         "",
         f"Leakage is taken with every input high. For {cell} that is the hold state with CLK high, and for"
         " the tree it is the sum of the kit's leakage_power states that its cells take then.",
+        "",
+        f"While an input is low in evaluate, current flows from VDD through M1, the leg and Meval for as long"
+        f" as CLK stays high. {cell}'s Liberty gives it as the leakage_power of that state, the largest over"
+        " the inputs, and the energy per evaluation above leaves it out. Each evaluation with a hit costs"
+        f" that power times the time that CLK stays high on top, for example {EVALUATE_NS:g} ns at a"
+        f" {2 * EVALUATE_NS:g} ns clock period.",
     ]
     for entry in found:
         lines += ["", f"## {entry.name}", "", *corner_table(cell, entry), "", verdict(cell, entry)]

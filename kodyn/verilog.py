@@ -19,22 +19,59 @@ class VerilogError(ValueError):
     pass
 
 
-def specify(library: liberty.Group, cell: str) -> list[str]:
-    """Specify lines for every combinational arc of the cell."""
-    group = library.one("cell", cell)
+EDGES = {"rise": "posedge", "fall": "negedge"}
+CHECKS = {"setup_rising": "posedge", "setup_falling": "negedge"}
+
+
+def path_lines(cell: str, pin: str, timing: liberty.Group) -> list[str]:
+    """Path delays of one output timing group."""
+    kind = timing.attributes.get("timing_type", "combinational")
+    related = timing.attributes.get("related_pin")
+    if related is None:
+        raise VerilogError(f"{cell}: a timing group of {pin} has no related_pin")
+    delays = {way: interpolate(liberty.table(timing.one(f"cell_{way}")), SLEW_NS, LOAD_PF)
+              for way in EDGES if timing.find(f"cell_{way}")}
+    if kind == "combinational":
+        return [f"    ({related} => {pin}) = ({delays['rise']:.3f}, {delays['fall']:.3f});"]
+
+    # A one-edge arc is an edge-sensitive path, since the other edge is not allowed
+    for way, edge in EDGES.items():
+        if kind == f"combinational_{way}":
+            if list(delays) != [way]:
+                raise VerilogError(f"{cell}: {kind} arc from {related} to {pin} must hold cell_{way} alone")
+            return [f"    ({edge} {related} => ({pin} : {related})) = {delays[way]:.3f};"]
+    raise VerilogError(f"{cell}: timing type {kind} has no specify form yet")
+
+
+def check_lines(cell: str, pin: str, timing: liberty.Group) -> list[str]:
+    """Timing checks of one input timing group, taken from scalar constraints."""
+    kind = timing.attributes.get("timing_type")
+    related = timing.attributes.get("related_pin")
+    if kind not in CHECKS or related is None:
+        raise VerilogError(f"{cell}: input {pin} has a timing group of type {kind} from {related}, with no specify form")
     lines = []
-    for pin in group.find("pin"):
-        for timing in pin.find("timing"):
-            kind = timing.attributes.get("timing_type", "combinational")
-            if kind != "combinational":
-                raise VerilogError(f"{cell}: timing type {kind} has no specify form yet")
-            related = timing.attributes.get("related_pin")
-            if related is None:
-                raise VerilogError(f"{cell}: a timing group of {pin.names[0]} has no related_pin")
-            rise = interpolate(liberty.table(timing.one("cell_rise")), SLEW_NS, LOAD_PF)
-            fall = interpolate(liberty.table(timing.one("cell_fall")), SLEW_NS, LOAD_PF)
-            lines.append(f"    ({related} => {pin.names[0]}) = ({rise:.3f}, {fall:.3f});")
+    for way, edge in EDGES.items():
+        for group in timing.find(f"{way}_constraint"):
+            value = liberty.scalar(group)
+            lines.append(f"    $setup({edge} {pin}, {CHECKS[kind]} {related}, {value:.3f});")
+    if not lines:
+        raise VerilogError(f"{cell}: the {kind} group of {pin} holds no constraint")
     return lines
+
+
+def specify(library: liberty.Group, cell: str) -> list[str]:
+    """Specify lines for every arc and check of the cell."""
+    group = library.one("cell", cell)
+    paths, checks = [], []
+    for pin in group.find("pin"):
+        name = pin.names[0]
+        output = pin.attributes.get("direction") == "output"
+        for timing in pin.find("timing"):
+            if output:
+                paths += path_lines(cell, name, timing)
+            else:
+                checks += check_lines(cell, name, timing)
+    return paths + checks
 
 
 def model(cell: str, source: Path, library: liberty.Group, library_name: str, timed: bool = True) -> str:

@@ -51,6 +51,22 @@ def test_combinational_cell():
     assert found.window == 2.0
 
 
+def test_domino_cell():
+    found = load("DOM2")
+    assert found.kind == "domino"
+    assert found.inputs == ["A0", "A1", "CLK", "VREF"]
+    assert found.driven == ["A0", "A1", "CLK"] and found.data == ["A0", "A1"]
+    assert found.clock == "CLK" and found.bias == ["VREF"]
+    assert found.fixture == ["xref VREF VDD VSS REF2"]
+    assert found.includes == [EXTRACTED / "REF2.spice"]
+
+
+def test_bias_cell():
+    found = load("REF2")
+    assert found.kind == "bias"
+    assert found.inputs == [] and found.outputs == ["VREF"]
+
+
 def test_physical_cell():
     found = load("WELL")
     assert found.kind == "physical"
@@ -86,6 +102,17 @@ SETTINGS = [
     "window_text",
     "window_nan",
     "window_bool",
+    "domino_clock_missing",
+    "domino_bias_clock",
+    "domino_no_fixture",
+    "domino_fixture_stray",
+    "domino_fixture_source",
+    "domino_fixture_netlist",
+    "domino_fixture_misses_bias",
+    "domino_function_bias",
+    "combinational_clock",
+    "bias_inputs",
+    "bias_window",
 ]
 
 

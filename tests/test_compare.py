@@ -99,7 +99,6 @@ def shift(table, step: float):
 
 def test_domino_figures_hand_values():
     found = compare.domino_figures(standin(), "CCDOR8", VDD)
-    print(found)
 
     # Planes of the stand-in at 50 ps and 10 fF
     assert found.area == 46
@@ -111,6 +110,16 @@ def test_domino_figures_hand_values():
     assert found.energy == pytest.approx(rise + fall + 0.01 * VDD * VDD)
     assert found.idle == pytest.approx((0.0015 + 0.01 * 0.05) + (0.001 + 0.01 * 0.05))
     assert found.leakage == 950
+    assert found.held == 2500
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_domino_held_power_in_both_orders(reverse):
+    library = standin()
+    cell = library.one("cell", "CCDOR8")
+    if reverse:
+        cell.groups.reverse()
+    assert compare.domino_figures(library, "CCDOR8", VDD).held == 2500
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -237,7 +246,7 @@ def test_lookup_without_its_template_fails():
 
 
 def figures(evaluate: float, arrival: float):
-    domino = compare.Domino(46, evaluate, 0.3, 0.4, "A5", 0.02, None, 950)
+    domino = compare.Domino(46, evaluate, 0.3, 0.4, "A5", 0.02, None, 950, 2500)
     points = (Point("A3", "in", "rise", 0.003, 0.05, 0, 0), Point("Y", "out", "rise", None, 0.1, 0, arrival))
     static = tree.Figures(29.03, TimingPath("A3", "rise", points, arrival), 0.037, 746)
     return compare.Comparison("typ_test", domino, static, [], "9.9")
@@ -310,3 +319,12 @@ def test_untimed_cell_gets_no_page(tmp_path, monkeypatch, capsys):
 def test_untimed_cell_with_liberty_fails(libraries, tmp_path, monkeypatch, capsys):
     assert run(monkeypatch, tmp_path, "TAP", "--untimed", "CCDOR8", "--lib", str(libraries)) == 1
     assert "must be compared" in capsys.readouterr().err
+
+
+def test_domino_missing_held_state_fails():
+    library = standin()
+    cell = library.one("cell", "CCDOR8")
+    cell.groups = [group for group in cell.groups
+                   if group.kind != "leakage_power" or "!A3" not in group.attributes.get("when", "")]
+    with pytest.raises(compare.CompareError, match="0 leakage states match"):
+        compare.domino_figures(library, "CCDOR8", VDD)

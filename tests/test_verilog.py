@@ -102,3 +102,50 @@ def test_timed_cell_without_liberty_fails(tmp_path):
     source = source.rename(tmp_path / "OUR_DOMINO.v")
     with pytest.raises((verilog.VerilogError, LibertyError)):
         verilog.model("OUR_DOMINO", source, liberty.read(LIBRARY), "ours_test")
+
+
+# Domino arcs and input checks
+
+DOMINO = """library (test) {
+  cell (DOM) {
+    pin (A) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) { values ("-0.25"); }
+      }
+    }
+    pin (CLK) { direction : input; clock : true; }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_type : combinational_fall;
+        cell_fall (t) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.1"); values ("0.5, 0.6", "0.7, 0.8"); }
+      }
+    }
+  }
+}
+"""
+
+
+def test_domino_specify():
+    lines = verilog.specify(liberty.parse(DOMINO), "DOM")
+
+    # Fall 0.5 + (0.05 - 0.01) / 0.09 * 0.2 + (0.01 - 0.001) / 0.099 * 0.1 at 50 ps and 10 fF
+    assert lines == ["    (negedge A => (Y : A)) = 0.598;", "    $setup(posedge A, posedge CLK, -0.250);"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('cell_fall (t)', 'cell_rise (t) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.1"); values ("1, 1", "1, 1"); }\n'
+     '        cell_fall (t)', "must hold cell_fall alone"),
+    ("setup_rising", "hold_rising", "type hold_rising"),
+    ('rise_constraint (scalar) { values ("-0.25"); }', "", "holds no constraint"),
+    ('rise_constraint (scalar)', 'rise_constraint (t)', "not scalar"),
+    ('values ("-0.25")', 'values ("-0.25, 0.1")', "holds 2 values"),
+    ('values ("-0.25")', 'values ("soon")', "no number"),
+])
+def test_garbled_domino_arcs_fail(old, new, message):
+    with pytest.raises((verilog.VerilogError, LibertyError), match=message):
+        verilog.specify(liberty.parse(DOMINO.replace(old, new)), "DOM")

@@ -10,9 +10,10 @@ from kodyn.characterise.logic import Function, FunctionError
 from kodyn.lef import LefError, read_schematic
 
 ROOT = Path(__file__).resolve().parents[2]
-KINDS = ("combinational", "physical")
+KINDS = ("combinational", "domino", "bias", "physical")
 SUPPLIES = {"VDD": "primary_power", "VSS": "primary_ground"}
-KEYS = {"kind", "window_ns", "functions", "index"}
+KEYS = {"kind", "window_ns", "functions", "index", "clock", "bias", "fixture"}
+DOMINO_KEYS = {"clock", "bias", "fixture"}
 
 
 class CellError(ValueError):
@@ -32,6 +33,20 @@ class Cell:
     slews: list[float] = field(default_factory=list)
     loads: list[float] = field(default_factory=list)
     window: float = 0.0
+    clock: str = ""
+    bias: list[str] = field(default_factory=list)
+    fixture: list[str] = field(default_factory=list)
+    includes: list[Path] = field(default_factory=list)
+
+    @property
+    def driven(self) -> list[str]:
+        """Inputs that the deck drives from a source; bias pins come from the fixture."""
+        return [pin for pin in self.inputs if pin not in self.bias]
+
+    @property
+    def data(self) -> list[str]:
+        """Driven inputs other than the clock."""
+        return [pin for pin in self.driven if pin != self.clock]
 
 
 def ascending(values, what: str, path: Path) -> list[float]:
@@ -105,10 +120,20 @@ def load(name: str, cells: Path = ROOT / "cells", extracted: Path = ROOT / "buil
         raise CellError(f"{name} has no supply port {', '.join(missing)}")
 
     cell = Cell(name, kind, ports, inputs, outputs, netlist, lef_area(lef / f"{name}.lef", name))
+    if kind != "domino" and DOMINO_KEYS & set(settings):
+        raise CellError(f"{settings_path}: {', '.join(sorted(DOMINO_KEYS & set(settings)))} only suit a domino cell")
     if kind == "physical":
         if signals:
             raise CellError(f"{name} is physical but has signal ports {[port.name for port in signals]}")
         return cell
+    if kind == "bias":
+        if inputs or not outputs:
+            raise CellError(f"{name} is a bias cell, so it needs outputs and no inputs")
+        if settings.keys() - {"kind"}:
+            raise CellError(f"{settings_path}: a bias cell takes only kind")
+        return cell
+    if kind == "domino":
+        domino(cell, settings, settings_path, extracted)
 
     # Functions, indices and settle window
     functions = settings.get("functions", {})
@@ -121,7 +146,7 @@ def load(name: str, cells: Path = ROOT / "cells", extracted: Path = ROOT / "buil
             cell.functions[output] = Function(text)
         except FunctionError as error:
             raise CellError(f"{settings_path}: {output}: {error}") from error
-        stray = [pin for pin in cell.functions[output].pins if pin not in inputs]
+        stray = [pin for pin in cell.functions[output].pins if pin not in cell.driven]
         if stray:
             raise CellError(f"{settings_path}: function of {output} names {stray}, which are no inputs")
     index = settings.get("index", {})
@@ -132,3 +157,36 @@ def load(name: str, cells: Path = ROOT / "cells", extracted: Path = ROOT / "buil
         raise CellError(f"{settings_path}: window_ns must be a positive number")
     cell.window = float(window)
     return cell
+
+
+def domino(cell: Cell, settings: dict, path: Path, extracted: Path):
+    """Clock, bias pins and the fixture that feeds them."""
+    clock = settings.get("clock")
+    if clock not in cell.inputs:
+        raise CellError(f"{path}: clock {clock!r} is not an input of {cell.name}")
+    bias = settings.get("bias", [])
+    if not isinstance(bias, list) or any(pin not in cell.inputs or pin == clock for pin in bias):
+        raise CellError(f"{path}: bias must list inputs of {cell.name} other than the clock, got {bias!r}")
+    cell.clock, cell.bias = clock, list(bias)
+
+    # Fixture lines name nets by the cell's ports, as signoff's fixture does
+    fixture = settings.get("fixture")
+    if bias and not isinstance(fixture, str):
+        raise CellError(f"{path}: bias pins {bias} need a fixture line that drives them")
+    lines = [line.strip() for line in (fixture or "").split("\n") if line.strip()]
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x") or len(words) < 3:
+            raise CellError(f"{path}: fixture line {line!r} is no subcircuit instance")
+        stray = [word for word in words[1:-1] if word not in cell.ports]
+        if stray:
+            raise CellError(f"{path}: fixture line {line!r} names {stray}, which are no ports of {cell.name}")
+        netlist = extracted / f"{words[-1]}.spice"
+        netlist_ports(netlist, words[-1])
+        if netlist not in cell.includes:
+            cell.includes.append(netlist)
+    driven = {word for line in lines for word in line.split()[1:-1]}
+    undriven = [pin for pin in bias if pin not in driven]
+    if undriven:
+        raise CellError(f"{path}: the fixture does not reach bias pins {undriven}")
+    cell.fixture = lines

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from kodyn.characterise.cell import SUPPLIES
 from kodyn.characterise.corners import Corner
-from kodyn.characterise.model import Arc, Result
+from kodyn.characterise.model import Arc, InputPin, Result
 
 GENERATOR = "kodyn.characterise"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -35,6 +35,7 @@ class Writer:
     def __init__(self, corner: Corner):
         self.corner = corner
         self.templates: dict[tuple, str] = {}
+        self.hidden: dict[tuple, str] = {}
         self.lines: list[str] = []
 
     def template(self, arc: Arc) -> str:
@@ -42,6 +43,12 @@ class Writer:
         if key not in self.templates:
             self.templates[key] = f"table_{len(arc.slews)}x{len(arc.loads)}_{len(self.templates) + 1}"
         return self.templates[key]
+
+    def hidden_template(self, slews: list[float]) -> str:
+        key = tuple(slews)
+        if key not in self.hidden:
+            self.hidden[key] = f"hidden_{len(slews)}_{len(self.hidden) + 1}"
+        return self.hidden[key]
 
     def table(self, kind: str, template: str, arc: Arc, values: list[list[float]], indent: str) -> list[str]:
         rows = ", \\\n".join(f'{indent}    "{numbers(row)}"' for row in values)
@@ -55,6 +62,54 @@ class Writer:
             f"{indent}}}",
         ]
 
+    def input_pin(self, pin: InputPin) -> list[str]:
+        lines = [f"    pin ({pin.name}) {{", "      direction : input;"]
+        if pin.clock:
+            lines.append("      clock : true;")
+        lines += [
+            "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;",
+            f"      capacitance : {number(max(pin.rise_capacitance, pin.fall_capacitance))};",
+            f"      rise_capacitance : {number(pin.rise_capacitance)};",
+            f"      fall_capacitance : {number(pin.fall_capacitance)};",
+            f"      max_transition : {number(pin.max_transition)};",
+        ]
+        if pin.hidden:
+            template = self.hidden_template(pin.slews)
+            lines.append("      internal_power () {")
+            for kind, energies in pin.hidden.items():
+                lines += [f"        {kind} ({template}) {{", f'          index_1 ("{numbers(pin.slews)}");',
+                          f'          values ("{numbers(value * 1e12 for value in energies)}");', "        }"]
+            lines.append("      }")
+        for check in pin.constraints:
+            lines += ["      timing () {", f'        related_pin : "{check.related}";',
+                      f"        timing_type : {check.timing_type};", f"        {check.table} (scalar) {{",
+                      f'          values ("{number(check.value)}");', "        }", "      }"]
+        lines.append("    }")
+        return lines
+
+    def output_pin(self, result: Result, output: str, function: str) -> list[str]:
+        lines = [f"    pin ({output}) {{", "      direction : output;", "      related_power_pin : VDD;",
+                 "      related_ground_pin : VSS;"]
+        if function:
+            lines.append(f'      function : "{function}";')
+        if output in result.max_capacitance:
+            lines.append(f"      max_capacitance : {number(result.max_capacitance[output])};")
+        for arc in (arc for arc in result.arcs if arc.pin == output):
+            template = self.template(arc)
+            lines += ["      timing () {", f'        related_pin : "{arc.related}";',
+                      f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
+            for kind in (kind for kind in TIMING_TABLES if kind in arc.tables):
+                lines += self.table(kind, template, arc, arc.tables[kind], "        ")
+            lines.append("      }")
+            lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
+            for kind in (kind for kind in ENERGY_TABLES if kind in arc.energy):
+                energy = [[value * 1e12 for value in row] for row in arc.energy[kind]]
+                lines += self.table(kind, template, arc, energy, "        ")
+            lines.append("      }")
+        lines.append("    }")
+        return lines
+
     def cell(self, result: Result) -> list[str]:
         lines = [f"  cell ({result.cell}) {{", f"    area : {number(result.area)};"]
         if result.kind == "physical":
@@ -67,39 +122,9 @@ class Writer:
         for supply, kind in SUPPLIES.items():
             lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};", f"      pg_type : {kind};", "    }"]
         for pin in result.inputs:
-            lines += [
-                f"    pin ({pin.name}) {{",
-                "      direction : input;",
-                "      related_power_pin : VDD;",
-                "      related_ground_pin : VSS;",
-                f"      capacitance : {number(max(pin.rise_capacitance, pin.fall_capacitance))};",
-                f"      rise_capacitance : {number(pin.rise_capacitance)};",
-                f"      fall_capacitance : {number(pin.fall_capacitance)};",
-                f"      max_transition : {number(pin.max_transition)};",
-                "    }",
-            ]
+            lines += self.input_pin(pin)
         for output, function in result.outputs.items():
-            lines += [
-                f"    pin ({output}) {{",
-                "      direction : output;",
-                "      related_power_pin : VDD;",
-                "      related_ground_pin : VSS;",
-                f'      function : "{function}";',
-                f"      max_capacitance : {number(result.max_capacitance[output])};",
-            ]
-            for arc in (arc for arc in result.arcs if arc.pin == output):
-                template = self.template(arc)
-                lines += ["      timing () {", f'        related_pin : "{arc.related}";',
-                          f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
-                for kind in TIMING_TABLES:
-                    lines += self.table(kind, template, arc, arc.tables[kind], "        ")
-                lines.append("      }")
-                lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
-                for kind in ENERGY_TABLES:
-                    energy = [[value * 1e12 for value in row] for row in arc.energy[kind]]
-                    lines += self.table(kind, template, arc, energy, "        ")
-                lines.append("      }")
-            lines.append("    }")
+            lines += self.output_pin(result, output, function)
         lines.append("  }")
         return lines
 
@@ -140,6 +165,9 @@ class Writer:
             f"  voltage_map (VDD, {number(corner.vdd)});",
             "  voltage_map (VSS, 0);",
         ]
+        for slews, name in self.hidden.items():
+            head += [f"  power_lut_template ({name}) {{", "    variable_1 : input_transition_time;",
+                     f'    index_1 ("{numbers(slews)}");', "  }"]
         for (slews, loads), name in self.templates.items():
             for group in ("lu_table_template", "power_lut_template"):
                 head += [
@@ -285,6 +313,19 @@ def table(group: Group) -> Table:
     if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
         raise LibertyError(f"table {group.kind} is not {len(slews)} by {len(loads)}")
     return Table(slews, loads, rows)
+
+
+def scalar(group: Group) -> float:
+    """The one value of a table on the scalar template."""
+    if group.names != ["scalar"]:
+        raise LibertyError(f"{group.kind} uses template {', '.join(group.names)}, not scalar")
+    try:
+        found = [values(row) for row in group.attributes["values"][0]]
+    except (KeyError, IndexError) as error:
+        raise LibertyError(f"{group.kind} lacks {error}") from error
+    if [len(row) for row in found] != [1]:
+        raise LibertyError(f"{group.kind} on the scalar template holds {sum(map(len, found))} values, not one")
+    return found[0][0]
 
 
 def timing_table(library: Group, cell: str, pin: str, related: str, kind: str) -> Table:

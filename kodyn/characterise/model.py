@@ -24,11 +24,26 @@ class Leakage:
 
 
 @dataclass
+class Constraint:
+    """A check of this pin against a related clock, taken at one point, in ns."""
+
+    related: str
+    timing_type: str
+    table: str
+    value: float
+
+
+@dataclass
 class InputPin:
     name: str
     rise_capacitance: float  # pF
     fall_capacitance: float  # pF
     max_transition: float  # ns
+    clock: bool = False
+    constraints: list[Constraint] = field(default_factory=list)
+    # Energy of an edge that moves no output, per input slew, in J
+    slews: list[float] = field(default_factory=list)
+    hidden: dict[str, list[float]] = field(default_factory=dict)
 
 
 @dataclass
@@ -38,6 +53,7 @@ class Result:
     area: float
     corner: str
     inputs: list[InputPin] = field(default_factory=list)
+    # Output functions; an empty function is an output with no logic, such as a bias
     outputs: dict[str, str] = field(default_factory=dict)
     max_capacitance: dict[str, float] = field(default_factory=dict)
     arcs: list[Arc] = field(default_factory=list)

@@ -8,14 +8,14 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from kodyn.characterise import combinational, physical
+from kodyn.characterise import bias, combinational, domino, physical
 from kodyn.characterise.cell import Cell
 from kodyn.characterise.corners import Corner, spiceinit
-from kodyn.characterise.deck import PREFIX, MeasureError, Point, deck, read_figures
+from kodyn.characterise.deck import PREFIX, PROBE, MeasureError, Point, deck, probe_deck, read_figures
 from kodyn.characterise.model import Result
 
-# Domino and flop planners join this table with their cells
-PLANNERS = {"combinational": combinational, "physical": physical}
+# Flop planners join this table with their cells
+PLANNERS = {"combinational": combinational, "domino": domino, "bias": bias, "physical": physical}
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|Unable to open|could not find a valid modelname")
@@ -51,6 +51,8 @@ def prepare(cell: Cell, corner: Corner, output: Path, pdk_root=None) -> Job:
         raise CharacteriseError(str(error)) from error
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
     (folder / "characterise.sp").write_text(deck(cell, corner, points, pdk_root=pdk_root))
+    if any(point.probe for point in points):
+        (folder / PROBE).write_text(probe_deck(cell, corner, pdk_root=pdk_root))
     return Job(cell, corner, folder, points)
 
 
@@ -61,14 +63,17 @@ def errors(text: str) -> list[str]:
 
 def simulate(job: Job, report=print) -> Result:
     log = job.folder / "characterise.log"
+    notes = job.folder / "characterise.err"
     total = len(job.points)
     done = 0
     step = max(1, total // 4)
     lines = []
     start = time.monotonic()
-    with open(log, "w") as stream:
+
+    # Keep stderr apart, because its notes can land in the middle of a buffered figure line
+    with open(log, "w") as stream, open(notes, "w") as errors_stream:
         process = subprocess.Popen(["ngspice", "-b", "characterise.sp"], cwd=job.folder, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+                                   stdout=subprocess.PIPE, stderr=errors_stream)
         for line in process.stdout:
             stream.write(line)
             lines.append(line)
@@ -79,9 +84,9 @@ def simulate(job: Job, report=print) -> Result:
         code = process.wait()
     job.seconds = time.monotonic() - start
     text = "".join(lines)
-    found = errors(text)
+    found = errors(text + notes.read_text())
     if found:
-        raise CharacteriseError(f"{job.name}: ngspice failed: {found[0]}; see {log}")
+        raise CharacteriseError(f"{job.name}: ngspice failed: {found[0]}; see {log} and {notes}")
     if code != 0:
         raise CharacteriseError(f"{job.name}: ngspice exited with {code}; see {log}")
     if done != total:

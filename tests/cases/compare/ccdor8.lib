@@ -41,6 +41,34 @@ library (kodyn_typ_1p20V_25C) {
       when : "CLK & !A0 & A1 & A2 & A3 & A4 & A5 & A6 & A7";
       value : 2000;
     }
+    leakage_power () {
+      when : "CLK & A0 & !A1 & A2 & A3 & A4 & A5 & A6 & A7";
+      value : 2010;
+    }
+    leakage_power () {
+      when : "CLK & A0 & A1 & !A2 & A3 & A4 & A5 & A6 & A7";
+      value : 2020;
+    }
+    leakage_power () {
+      when : "CLK & A0 & A1 & A2 & !A3 & A4 & A5 & A6 & A7";
+      value : 2500;
+    }
+    leakage_power () {
+      when : "CLK & A0 & A1 & A2 & A3 & !A4 & A5 & A6 & A7";
+      value : 2040;
+    }
+    leakage_power () {
+      when : "CLK & A0 & A1 & A2 & A3 & A4 & !A5 & A6 & A7";
+      value : 2050;
+    }
+    leakage_power () {
+      when : "CLK & A0 & A1 & A2 & A3 & A4 & A5 & !A6 & A7";
+      value : 2060;
+    }
+    leakage_power () {
+      when : "CLK & A0 & A1 & A2 & A3 & A4 & A5 & A6 & !A7";
+      value : 2070;
+    }
     pin (CLK) {
       direction : input;
       clock : true;

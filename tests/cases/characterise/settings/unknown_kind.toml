@@ -1,6 +1,6 @@
 # A kind that has no planner
 cell = "INV"
-expect = "kind 'domino' is not one of combinational, physical"
+expect = "kind 'pulsed' is not one of combinational, domino, bias, physical"
 settings = """
-kind = "domino"
+kind = "pulsed"
 """

@@ -1,0 +1,2 @@
+# REF2 characterisation
+kind = "bias"

@@ -2,7 +2,7 @@
 
 kodyn is a cell library for IHP SG13G2 built around the current-comparison domino (CCD) OR gate, together with the hit-detect block that uses it. The cells sit on a template of their own, 12 tracks high, which does not abut the kit's standard cells. Every cell is drawn from Python source with the kit's SG13_dev PCells, checked against a schematic that is kept apart from the layout, and judged by the project's sign-off command.
 
-This release holds the template, the LEF writer, the characteriser, the keeper bench and five cells. INV_X4, TAP and FILL have their LEF, their Liberty at three corners and their Verilog model. CCDOR8 and its bias cell CCDREF are drawn, pass the drawn checks and the keeper rows at every corner, and have LEF and an untimed Verilog model, and their Liberty follows in the next release. CCDOR16, the SFLD gates, the flops and the block follow after that. Everything that is not built yet is listed in `signoff/pending`.
+This release holds the template, the LEF writer, the characteriser, the keeper bench and five cells. Every cell has its LEF, its Liberty at three corners and its Verilog model with a specify block. CCDOR8 and its bias cell CCDREF pass the drawn checks, the logic and Liberty checks and the keeper rows at every corner. Two items of signoff's arcs check on CCDOR8 stay open as faults of signoff itself, with an own test in their place. CCDOR16, the SFLD gates, the flops and the block follow. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -23,7 +23,7 @@ Build and check the library from the top folder:
 |---|---|
 | `make` | makes the virtual environment, builds every cell's GDS, writes the LEF views, extracts each cell with `signoff extract`, characterises the Liberty, writes the Verilog models and the kit comparison |
 | `make check` | runs `make`, the project's tests and `signoff run signoff/kodyn.toml`, then prints `signoff/pending` |
-| `make cell CELL=INV_X4` | builds one cell, its LEF, its extraction and its Liberty (in `build/cell/lib`); CCDOR8 and CCDREF have no Liberty yet |
+| `make cell CELL=INV_X4` | builds one cell, its LEF, its extraction and its Liberty (in `build/cell/lib`) |
 | `make redraw CELL=CCDOR8` | builds one cell's GDS and LEF only, as the planted faults need |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog and kit comparison over the committed views |
 
@@ -38,14 +38,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the library is 
 | INV_X4 | `Y = !A` | 4 | 9.68 | sg13g2_inv_4 | 10.89 | passes every check of `signoff` |
 | TAP | NWell tie to VDD, substrate tie to VSS | 6 | 14.52 | none | | passes every check of `signoff` |
 | FILL | rails, NWell and pSD only | 1 | 2.42 | sg13g2_fill_1 | 1.81 | passes every check of `signoff` |
-| CCDOR8 | `Y = !CLK \| (A0 & ... & A7)`, CCD OR of active-low inputs | 19 | 45.97 | two sg13g2_nand4_1 into sg13g2_nor2_1 | 29.03 | passes drc, abutment, lvs, pex, lef, original, logic and the keeper rows; no Liberty yet |
-| CCDREF | keeper bias VREF | 56 | 135.48 | none | | passes drc, abutment, lvs, pex, lef and original; the keeper bench stands in for its logic; no Liberty yet |
+| CCDOR8 | `Y = !CLK \| (A0 & ... & A7)`, CCD OR of active-low inputs | 19 | 45.97 | two sg13g2_nand4_1 into sg13g2_nor2_1 | 29.03 | passes every check of `signoff` but two arcs items, which stand open as faults of signoff with an own test in their place |
+| CCDREF | keeper bias VREF | 56 | 135.48 | none | | passes drc, abutment, lvs, pex, lef, original and liberty; the keeper bench stands in for its logic and arcs |
 
 The kodyn areas are the figures `CELL.area_um2` of `signoff run signoff/kodyn.toml` in the CI runs of 2026-12-20 that added the cells. The kit area of CCDOR8's static equivalent is the sum of its three macros. The kit areas are the `SIZE` of each macro in the kit's `sg13g2_stdcell.lef`.
 
 INV_X4 has the kit's device sizes (4.48 um of pMOS and 2.96 um of nMOS) folded into two fingers, which the taller template allows. It is narrower than sg13g2_inv_4, and its area is 11% smaller. Its delay, slew, input capacitance and leakage are set against the kit cell's at typ_1p20V_25C in `doc/compare/INV_X4.md`, which `make` writes from both Liberty files. TAP is six sites wide because the kit's ntap1 PCell draws nBuLay around the tie, and rule NBL.b asks for 1.5 um between two such regions. The cell keeps half of that on every side, so that TAP cells may abut each other or stand in flipped rows above one another.
 
-`doc/ccd.md` describes CCDOR8 and CCDREF: their ports, operation, device sizes with the ratios K and M, areas, keeper figures and the sizing of the hold capacitor. `doc/keeper.md` describes the keeper bench.
+`doc/ccd.md` describes CCDOR8 and CCDREF: their ports, operation, device sizes with the ratios K and M, areas, keeper figures, timing and the sizing of the hold capacitor. `doc/keeper.md` describes the keeper bench. `doc/compare/CCDOR8.md` sets CCDOR8 against two sg13g2_nand4_1 into an sg13g2_nor2_1, timed by OpenSTA on the kit's Liberty, at every Liberty corner. At 1.2 V the static tree is the faster of the two.
 
 ## The template
 
@@ -74,7 +74,7 @@ The schematic is a source of its own and is never derived from the layout. Pin d
 | Extracted netlist | `build/extracted/NAME.spice` | `signoff extract` | no |
 | Liberty | `lib/kodyn_CORNER.lib` | `kodyn.characterise`, from the extracted netlists | yes, held equal to the rebuilt files by `signoff` |
 | Verilog | `verilog/NAME.v` | `kodyn.verilog`, from the functional model `cells/NAME/NAME.v` and the typical Liberty | yes, held equal to the rebuilt files by `signoff` |
-| Kit comparison | `doc/compare/NAME.md` | `kodyn.compare`, from the typical Liberty and the kit's | yes, held equal to the rebuilt files by `signoff` |
+| Kit comparison | `doc/compare/NAME.md` | `kodyn.compare`, from the kodyn and kit Liberty (and OpenSTA for the static tree of CCDOR8) | yes, held equal to the rebuilt files by `signoff` |
 
 The LEF writer puts every pin on its own net's metal and covers all other metal with OBS. It refuses a layout whose outline is not a whole number of sites or not 12 tracks high, a signal pin that offers no Via1 landing on a track crossing, a rail that does not span the cell, a VREF pin that does not run along its reserved Metal3 track over the whole cell, and a label that names neither a port nor a net of the schematic. Labels of internal nets (A, E, DYN and K of a CCD gate, for example) are accepted on metal of that net and left out of the LEF, so that benches can probe those nets in signoff's extraction of a faulty layout.
 

@@ -13,7 +13,7 @@ CCDOR8 is a current-comparison domino (CCD) OR gate of eight active-low inputs. 
 | CCDREF | VREF | out | keeper bias, about 0.1 V |
 | both | VDD, VSS | | supply and ground rails on Metal1 |
 
-In positive logic CCDOR8 computes `Y = !CLK | (A0 & A1 & ... & A7)`, which the Verilog model states. The cell is named for the OR that it forms on active-low data: Y falls in evaluate as soon as one input is low. While CLK is low, Y is high and the inputs may change freely. They must not rise while CLK is high. CLKB is made inside the cell, so you route a single clock.
+In positive logic CCDOR8 computes `Y = !CLK | (A0 & A1 & ... & A7)`, which the Verilog model states. The cell is named for the OR that it forms on active-low data: Y falls in evaluate as soon as one input is low. While CLK is low, Y is high and the inputs may change freely. They must not rise while CLK is high, beyond the setup figure of the Liberty (see Timing and power). CLKB is made inside the cell, so you route a single clock.
 
 ## Operation
 
@@ -75,14 +75,38 @@ These figures come from the signoff run of the CI run on a clean clone on 2026-1
 
 The keeper margin is the lesser of two readings. At fast_1p32V_m40C it was the reading with Mk1's gate forced to VDD, and at the other corners the reading with DYNB from the first inverter. The tightest figures are the switching point at fs_1p20V_125C (1% above its limit), the clamp at fast_1p32V_m40C (4% below its limit) and the keeper margin at sf_1p20V_125C. Note that the first inverter's pMOS must stay one finger of 0.80 um or grow, because in a test netlist with that pMOS split into two fingers of 0.40 um the switching point at fs fell to 0.501 VDD.
 
+## Timing and power
+
+The Liberty of both cells is characterised on the extracted netlists at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, with a CCDREF instance feeding VREF of every CCDOR8 deck (see the characterisation guide, section Domino cells). CCDOR8 has these arcs and checks:
+
+| From | To | Kind | Tables |
+|---|---|---|---|
+| CLK rising | Y falling | evaluate, slowest of each input low alone and every input low | `cell_fall`, `fall_transition` |
+| CLK falling | Y rising | pre-charge | `cell_rise`, `rise_transition` |
+| Ai falling | Y falling | `combinational_fall`, CLK already high | `cell_fall`, `fall_transition` |
+| Ai rising | CLK rising | `setup_rising`, scalar | `rise_constraint` |
+
+An input may only turn its leg off (rise) during pre-charge or within the setup figure of the CLK rise. The figures are negative, so an input may rise a little after CLK. They hold for an evaluate phase of up to 100 ns, because a leg that conducts after CLK rises leaves node A low and M2 keeps charging DYN while A recovers. Falling inputs are allowed at any time, and a fall during evaluate only delays Y.
+
+These figures are read from the Liberty that `make lib` wrote for the commit that added them, and doc/compare/CCDOR8.md gives the delays and energies at 50 ps and 10 fF beside the kit's static tree:
+
+| Corner | Setup of A0 to A7 (ns) | Ai (fF) | CLK (fF) | VREF (fF) | CCDREF leakage (pW) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | -0.167 to -0.163 | 0.48 to 0.56 | 3.19 | 1.96 | 278 |
+| slow_1p08V_125C | -0.233 to -0.226 | 0.47 to 0.55 | 3.14 | 1.90 | 1983 |
+| fast_1p32V_m40C | -0.113 to -0.109 | 0.49 to 0.57 | 3.25 | 2.03 | 164 |
+
+While an input is low in evaluate, a steady current flows through M1, the leg and Meval (about 1.75 uA at typ). The Liberty gives it as the leakage of that state, 2.1 uW at typ, so the block's power figure must count the time that a hit is held in evaluate. The leakage of CCDOR8 leaves out CCDREF, whose own Liberty carries it, because one CCDREF serves every gate on its VREF net.
+
 ## Planted faults
 
-Two faults of CCDOR8 are planted by signoff's faults check, each as a patch in `tests/faults/` that `make redraw CELL=CCDOR8` rebuilds into a layout and LEF. signoff then extracts the faulty layout itself. In the same CI run:
+Three faults of CCDOR8 are planted by signoff's faults check, each as a patch in `tests/faults/` that `make redraw CELL=CCDOR8` rebuilds into a layout and LEF. signoff then extracts the faulty layout itself. The first two were read in the CI run named above, and `ccd_clk_swap` in the faults check of its own branch (3 of 3 caught):
 
 | Fault | Change | Caught by | Reading |
 |---|---|---|---|
 | `ccd_m1_cut` | M1's gate cut from its drain, in the schematic and the layout | row `ccd8_clamp` | first-stage swing 0.605 to 0.652 VDD over the five corners, against 0.458 to 0.482 VDD intact |
 | `ccd_m2_width` | M2 drawn 1.215 um wide against 1.20 um in the schematic, the first 5 nm grid point past the 1% tolerance | lvs | M2 is W=1.2 in the schematic and W=1.215 in the layout |
+| `ccd_clk_swap` | Mpre and Meval on CLKB and Mdis on CLK, in the schematic and the layout | logic | 223 of 225 steps differ at every corner; drc and lvs pass on the faulty copy |
 
 The layout draws M1's gate tie as a step of its own, with the gate poly long enough to keep rule Gat.e without it, so that the cut fault fails only the clamp row and not DRC. The labels of A, E, DYN and K let the keeper bench probe those nets in the faulty extraction.
 

@@ -13,7 +13,7 @@ The corner values are read from the specification, so the characteriser repeats 
 You run it with `make lib`, or by hand:
 
 ```
-python -m kodyn.characterise INV_X4 TAP FILL [--corners typ_1p20V_25C] [--jobs 2]
+python -m kodyn.characterise INV_X4 TAP FILL CCDREF CCDOR8 [--corners typ_1p20V_25C] [--jobs 2]
 ```
 
 ## Cell settings
@@ -22,11 +22,16 @@ Each cell folder holds `NAME.toml` beside the schematic and the layout source. P
 
 | Key | Meaning |
 |---|---|
-| `kind` | `combinational` or `physical` (no signal pins) |
+| `kind` | `combinational`, `domino`, `bias` (outputs with no function, such as CCDREF) or `physical` (no signal pins) |
 | `window_ns` | time after each input edge in which the output must settle within 10% of its rail |
 | `functions` | the Liberty function of each output, such as `Y = "!A"` |
 | `index.slew_ns` | input slews of the tables (20% to 80%), rising |
 | `index.load_pf` | output loads of the tables, rising |
+| `clock` | domino only: the clock pin, high in evaluate |
+| `bias` | domino only: input pins that the fixture drives and no function reads, such as VREF |
+| `fixture` | domino only: SPICE lines around the cell with nets named by its ports, exactly as in the cell's `fixture` in signoff/kodyn.toml |
+
+A bias cell takes `kind` alone.
 
 Choose `window_ns` long enough for the largest load at the slowest corner. A point whose output does not settle inside the window stops the run with the point's name, so a short window is never written as a table value.
 
@@ -62,14 +67,26 @@ A run stops with an error for any of these:
 
 `python -m kodyn.verilog` copies each cell's functional model from `cells/NAME/NAME.v` into `verilog/NAME.v` and adds a specify block. Its delays are read from the typical Liberty at 50 ps input slew and 10 fF load, by bilinear interpolation in the tables. A point outside a table fails.
 
-## Cells still to come
+## Domino cells
 
-Each kind of cell is a planner module with two functions: `plan` turns a cell and a corner into points, and `reduce` turns the measured figures into a result for the Liberty writer. Domino gates and flops will join as planners of their own, with these arcs:
+A domino cell is characterised with its fixture in the deck, so VREF of CCDOR8 comes from a CCDREF instance as it does in the block. The fixture gets a supply of its own, and its current is left out of the cell's leakage and energy, because CCDREF has a Liberty leakage of its own.
 
-| Kind | Arcs |
+| Figure | How it is measured |
 |---|---|
-| domino | CLK to output for both edges; one input edge to the output; a `setup_rising` check of each input against the CLK edge that starts evaluate, at one grid point; VREF fed by a CCDREF instance added to the deck as a fixture |
-| flop | CLK to Q and QN; setup and hold of each D by bisection with a fixed count of steps in `.control`; the minimum pulse width of CLK high and low |
+| CLK to Y, both edges | CLK rises, Y falls, CLK falls and Y rises, with each input low on its own and with every input low; each table point takes the slowest of these nine states for each edge |
+| Input to Y | CLK rises with every input high, and after 1 ns the input falls and Y falls; this is the only input edge that evaluate allows, so the arc is `combinational_fall` with `cell_fall` and `fall_transition` only |
+| Input setup | `setup_rising` against CLK, a scalar `rise_constraint` taken at the middle slew for both pins and the smallest load; see below |
+| Pin capacitance | inputs from the edges of the input arc (fall in evaluate, rise in pre-charge); CLK from a cycle in which no input is low; VREF on a second circuit that is loaded after the main points, in which a source drives the VREF pin of a copy of the cell held in pre-charge |
+| CLK hidden energy | a clock cycle with every input high, per CLK slew, as `rise_power` and `fall_power` of the CLK pin |
+| Leakage | a DC sweep of CLK from 0 to VDD for every input state of the CLK arcs and for every input high, read at both ends, so the hold state is reached along the path that the circuit takes |
+
+The input setup is the latest rise of the input, between the 50% points of the input and CLK, at which Y stays above 0.9 VDD through an evaluate phase of 100 ns. Each trial watches Y for 200 ns, because near the boundary the time at which Y switches moves by tens of nanoseconds with small changes in the run, such as the time step. ngspice finds it by bisection in `.control`: one trial at 1 ns before CLK, which must pass, one at the settle window after CLK, which must fail, and 12 halving steps. The characteriser reads every trial back and replays the bisection, so a trial that ngspice decided differently, a bisection that found no failing point and a failed measurement each stop the run. Setup figures are negative, because a leg that turns off shortly after CLK rises has not pulled DYN far enough to switch the first inverter.
+
+Note that the evaluate phase length matters. A leg that conducts after CLK rises leaves node A below VDD, and M2 mirrors the slow recovery of A through M1 into DYN long after the leg is off. At typ, an input rising 0.25 ns after CLK switched Y after about 15 ns, so a figure taken over 5 ns would have let it pass. The figure holds for evaluate phases up to 100 ns (clock periods up to 200 ns at half duty).
+
+## Flops
+
+Flops will join as a planner of their own, with CLK to Q and QN, setup and hold of each D by bisection with a fixed count of steps in `.control`, and the minimum pulse width of CLK high and low.
 
 ## Tests
 
@@ -81,5 +98,10 @@ The project's tests hold the characteriser to figures found apart from it:
 | INV_X4 at 20 ps and 300 fF, typical | a deck written apart from the characteriser, within 2% for both delays and both slews; rise and fall differ there by more than five times that, so a swapped edge fails |
 | RC test cell with a window of 0.5 ns, 2.2 ns and 2.33 ns | by the closed form, the 0.1 pF load reaches 90% of the swing 2.26 ns after the ramp, so the first two must fail and the last must pass |
 | garbled netlist, missing netlist, missing kit | must fail |
+| CCDOR8 CLK to Y at 150 ps and 1 fF, typical | a deck with nine CCDOR8 copies side by side (each input low on its own and every input low), each with its own CCDREF, within 2% or 2 ps for both edges, which differ there by more than 20% |
+| CCDOR8 setup of A3, typical | the same deck form with the input rising on time and 30% later than the figure allows; Y must stay above 0.9 VDD through 100 ns of evaluate on time and end below 0.1 VDD when late |
+| CCDOR8 pre-charge leakage, CCDREF leakage and the VREF capacitance, typical | a second deck with the fixture on its own supply, within 5% |
+| setup bisection on made-up trials | a bisection that never fails, one that fails at its early end, a figure just under the threshold and a trial off its midpoint must each stop the run |
+| slowest side state on made-up figures | the table takes the slowest of two states in both orders |
 
 The comparison of INV_X4 with the kit's sg13g2_inv_4 is in `doc/compare/INV_X4.md`, which `python -m kodyn.compare` writes from both Liberty files.
