@@ -108,6 +108,7 @@ SETTINGS = [
     "domino_fixture_stray",
     "domino_fixture_source",
     "domino_fixture_netlist",
+    "domino_fixture_garbled",
     "domino_fixture_misses_bias",
     "domino_function_bias",
     "combinational_clock",

@@ -100,13 +100,13 @@ While an input is low in evaluate, a steady current flows through M1, the leg an
 
 ## Planted faults
 
-Three faults of CCDOR8 are planted by signoff's faults check, each as a patch in `tests/faults/` that `make redraw CELL=CCDOR8` rebuilds into a layout and LEF. signoff then extracts the faulty layout itself. The first two were read in the CI run named above, and `ccd_clk_swap` in the faults check of its own branch (3 of 3 caught):
+Three faults of CCDOR8 are planted by signoff's faults check, each as a patch in `tests/faults/` that `make redraw CELL=CCDOR8` rebuilds into a layout and LEF. signoff then extracts the faulty layout itself. The readings come from the faults check of the CI run on a clean clone on 2026-12-20 (two cores) that added `ccd_clk_swap`, in which all three were caught:
 
 | Fault | Change | Caught by | Reading |
 |---|---|---|---|
 | `ccd_m1_cut` | M1's gate cut from its drain, in the schematic and the layout | row `ccd8_clamp` | first-stage swing 0.605 to 0.652 VDD over the five corners, against 0.458 to 0.482 VDD intact |
 | `ccd_m2_width` | M2 drawn 1.215 um wide against 1.20 um in the schematic, the first 5 nm grid point past the 1% tolerance | lvs | M2 is W=1.2 in the schematic and W=1.215 in the layout |
-| `ccd_clk_swap` | Mpre and Meval on CLKB and Mdis on CLK, in the schematic and the layout | logic | 223 of 225 steps differ at every corner; drc and lvs pass on the faulty copy |
+| `ccd_clk_swap` | Mpre and Meval on CLKB and Mdis on CLK, in the schematic and the layout | logic | 556 of 566 steps differ at typ, the first with every input low in pre-charge, where Y sat at 0 V against the model's 1 |
 
 The layout draws M1's gate tie as a step of its own, with the gate poly long enough to keep rule Gat.e without it, so that the cut fault fails only the clamp row and not DRC. The labels of A, E, DYN and K let the keeper bench probe those nets in the faulty extraction.
 
