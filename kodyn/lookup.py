@@ -1,7 +1,5 @@
 """Liberty look-ups for the comparison pages."""
 
-import bisect
-
 from kodyn.characterise import liberty
 from kodyn.characterise.liberty import Group, LibertyError
 from kodyn.characterise.logic import Function
@@ -51,13 +49,11 @@ def check_units(library: Group, vdd: float):
 
 
 def one_dimensional(indices: list[float], values: list[float], point: float, axis: str) -> float:
-    if not indices[0] <= point <= indices[-1]:
-        raise LibertyError(f"{axis} {point} lies outside the table's {indices[0]} to {indices[-1]}")
     if len(indices) == 1:
+        if point != indices[0]:
+            raise LibertyError(f"{axis} {point} lies outside the table's one point {indices[0]}")
         return values[0]
-    upper = min(max(bisect.bisect_left(indices, point), 1), len(indices) - 1)
-    lower = upper - 1
-    along = (point - indices[lower]) / (indices[upper] - indices[lower])
+    lower, upper, along = liberty.bracket(indices, point, axis)
     return values[lower] * (1 - along) + values[upper] * along
 
 

@@ -32,6 +32,8 @@ def path_lines(cell: str, pin: str, timing: liberty.Group) -> list[str]:
     delays = {way: interpolate(liberty.table(timing.one(f"cell_{way}")), SLEW_NS, LOAD_PF)
               for way in EDGES if timing.find(f"cell_{way}")}
     if kind == "combinational":
+        if list(delays) != list(EDGES):
+            raise VerilogError(f"{cell}: combinational arc from {related} to {pin} must hold cell_rise and cell_fall")
         return [f"    ({related} => {pin}) = ({delays['rise']:.3f}, {delays['fall']:.3f});"]
 
     # A one-edge arc is an edge-sensitive path, since the other edge is not allowed

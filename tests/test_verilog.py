@@ -149,3 +149,11 @@ def test_domino_specify():
 def test_garbled_domino_arcs_fail(old, new, message):
     with pytest.raises((verilog.VerilogError, LibertyError), match=message):
         verilog.specify(liberty.parse(DOMINO.replace(old, new)), "DOM")
+
+
+def test_combinational_arc_without_a_fall_table_fails(tmp_path):
+    text = LIBRARY.read_text()
+    start = text.index("cell_fall")
+    end = text.index("}", start) + 1
+    with pytest.raises(verilog.VerilogError, match="must hold cell_rise and cell_fall"):
+        verilog.model("OUR_INV", write_model(tmp_path), liberty.parse(text[:start] + text[end:]), "ours_test")

@@ -111,6 +111,10 @@ def probe_deck(cell: Cell, corner: Corner, pdk_root=None) -> str:
     return "\n".join(lines) + "\n"
 
 
+def tran(point: Point) -> str:
+    return f"tran {number(point.step)} {number(point.stop)} 0 {number(point.step)}"
+
+
 def search_lines(point: Point) -> list[str]:
     """Unrolled bisection trials; ngspice decides each step and the reader replays it."""
     search = point.search
@@ -128,7 +132,7 @@ def search_lines(point: Point) -> list[str]:
             f"let ramp_end = ramp_start + {number(search.full)}",
             f"alter @{source(search.pin)}[pwl] = [ 0 {number(before)} $&ramp_start {number(before)}"
             f" $&ramp_end {number(after)} ]",
-            f"tran {number(point.step)} {number(point.stop)} 0 {number(point.step)}",
+            tran(point),
             *(f"meas tran {measure}" for measure in point.measures),
             f'echo "{PREFIX} {point.label} offset{trial} = $&offset"',
             f'echo "{PREFIX} {point.label} {search.figure}{trial} = $&{search.figure}"',
@@ -182,7 +186,7 @@ def deck(cell: Cell, corner: Corner, points: list[Point], pdk_root=None) -> str:
             lines += search_lines(point)
         else:
             if point.transient:
-                lines.append(f"tran {number(point.step)} {number(point.stop)} 0 {number(point.step)}")
+                lines.append(tran(point))
                 lines += [f"meas tran {measure}" for measure in point.measures]
             elif point.sweep:
                 lines.append(f"dc {point.sweep}")

@@ -102,24 +102,22 @@ def input_label(output: str, pin: str, slew: int, load: int) -> str:
     return f"{output}.{pin}.{slew}.{load}"
 
 
-def input_edges(cell: Cell, slew: float) -> tuple[float, Edge, Edge]:
+def input_edges(cell: Cell, roles: Roles, slew: float) -> tuple[float, Edge, Edge]:
     """Evaluate starts first; the input then turns its leg on, and turns it off again in pre-charge."""
     clock_full = ramp(middle(cell.slews))
     full = ramp(slew)
     start = START_NS * NS + clock_full + SETTLE_NS * NS
-    active = Edge(1, False, False, start, start + full + cell.window * NS)
+    active = Edge(1, not roles.rest, not roles.precharged, start, start + full + cell.window * NS)
     again = active.end + clock_full + cell.window * NS
-    rest = Edge(2, True, True, again, again + full + SETTLE_NS * NS)
+    rest = Edge(2, roles.rest, roles.precharged, again, again + full + SETTLE_NS * NS)
     return clock_full, active, rest
 
 
 def input_point(cell: Cell, vdd: float, roles: Roles, output: str, pin: str, slew: float, load: float,
                 label: str, capacitance: bool) -> Point:
-    clock_full, active, rest = input_edges(cell, slew)
+    clock_full, active, rest = input_edges(cell, roles, slew)
     full = ramp(slew)
     side = {name: level(value, vdd) for name, value in roles.state([]).items()}
-    active.input_rises = not roles.rest
-    rest.input_rises = roles.rest
     clock = [(0.0, 0.0), (START_NS * NS, 0.0), (START_NS * NS + clock_full, vdd)]
     moving = [(0.0, volts(roles.rest, vdd)), (active.start, volts(roles.rest, vdd)),
               (active.start + full, volts(not roles.rest, vdd))]
@@ -190,15 +188,20 @@ def setup_label(output: str, pin: str) -> str:
     return f"setup.{output}.{pin}"
 
 
-def setup_point(cell: Cell, vdd: float, roles: Roles, output: str, pin: str) -> Point:
+def setup_search(cell: Cell, vdd: float, roles: Roles, pin: str) -> Search:
+    """The bisection of one input, whose zero offset puts its 50% point on the clock's."""
     full = ramp(middle(cell.slews))
     clock_start = START_NS * NS + full - EARLY_NS * NS
-    clock_middle = clock_start + full / 2
-    stop = clock_middle + WATCH_NS * NS
+    return Search(pin, clock_start, full, roles.rest, vdd, EARLY_NS * NS, cell.window * NS, SEARCH_STEPS, "least",
+                  (1 - RAIL_SHARE) * vdd)
+
+
+def setup_point(cell: Cell, vdd: float, roles: Roles, output: str, pin: str) -> Point:
+    search = setup_search(cell, vdd, roles, pin)
+    clock_start = search.start
+    stop = clock_start + search.full / 2 + WATCH_NS * NS
     waveforms = {name: level(value, vdd) for name, value in roles.state([]).items()}
-    waveforms[cell.clock] = [(0.0, 0.0), (clock_start, 0.0), (clock_start + full, vdd)]
-    search = Search(pin, clock_middle - full / 2, full, roles.rest, vdd, EARLY_NS * NS, cell.window * NS,
-                    SEARCH_STEPS, "least", (1 - RAIL_SHARE) * vdd)
+    waveforms[cell.clock] = [(0.0, 0.0), (clock_start, 0.0), (clock_start + search.full, vdd)]
     point = Point(setup_label(output, pin), waveforms, {output: cell.loads[0] * PF}, stop=stop, step=SEARCH_STEP,
                   search=search)
     point.measures = [f"least min v({output.lower()}) from={number(clock_start)} to={number(stop)}"]
@@ -326,8 +329,7 @@ def input_arc(cell: Cell, vdd: float, roles: Roles, output: str, pin: str, figur
         for load_number, load in enumerate(cell.loads):
             label = input_label(output, pin, slew_number, load_number)
             values = figures[label]
-            _, active, rest = input_edges(cell, slew)
-            active.input_rises = not roles.rest
+            _, active, _ = input_edges(cell, roles, slew)
             check_level(values, active, vdd, label)
             arc.tables["cell_fall"][slew_number][load_number] = values["delay1"] / NS
             arc.tables["fall_transition"][slew_number][load_number] = values["slew1"] / NS
@@ -357,8 +359,7 @@ def reduce(cell: Cell, corner: Corner, figures: dict[str, dict[str, float]]) -> 
             rise, fall = (rest_charge, active_charge) if roles.rest else (active_charge, rest_charge)
             found = InputPin(pin, rise / vdd / PF, fall / vdd / PF, cell.slews[-1])
             label = setup_label(output, pin)
-            point = setup_point(cell, vdd, roles, output, pin)
-            offset = settle(figures[label], point.search, label)
+            offset = settle(figures[label], setup_search(cell, vdd, roles, pin), label)
             timing = "rise" if roles.rest else "fall"
             found.constraints.append(Constraint(cell.clock, "setup_rising", f"{timing}_constraint", -offset / NS))
             pins[pin] = found

@@ -336,19 +336,19 @@ def timing_table(library: Group, cell: str, pin: str, related: str, kind: str) -
     return table(arcs[0].one(kind))
 
 
+def bracket(index: list[float], value: float, what: str) -> tuple[int, int, float]:
+    """The two index points around a value and its share of the way between them; a value outside fails."""
+    if not index[0] <= value <= index[-1]:
+        raise LibertyError(f"{what} {value} lies outside the table's {index[0]} to {index[-1]}")
+    upper = min(max(bisect.bisect_left(index, value), 1), len(index) - 1)
+    lower = upper - 1
+    return lower, upper, (value - index[lower]) / (index[upper] - index[lower])
+
+
 def interpolate(table: Table, slew: float, load: float) -> float:
     """Bilinear value inside the table, as OpenSTA reads it; a point outside fails."""
-    for value, index, what in ((slew, table.slews, "slew"), (load, table.loads, "load")):
-        if not index[0] <= value <= index[-1]:
-            raise LibertyError(f"{what} {value} lies outside the table's {index[0]} to {index[-1]}")
-
-    def bracket(index, value):
-        upper = min(max(bisect.bisect_left(index, value), 1), len(index) - 1)
-        lower = upper - 1
-        return lower, upper, (value - index[lower]) / (index[upper] - index[lower])
-
-    row, next_row, across = bracket(table.slews, slew)
-    column, next_column, along = bracket(table.loads, load)
+    row, next_row, across = bracket(table.slews, slew, "slew")
+    column, next_column, along = bracket(table.loads, load, "load")
     low = table.values[row][column] * (1 - along) + table.values[row][next_column] * along
     high = table.values[next_row][column] * (1 - along) + table.values[next_row][next_column] * along
     return low * (1 - across) + high * across
