@@ -96,7 +96,7 @@ These figures are read from the Liberty that `make lib` wrote for the commit tha
 | slow_1p08V_125C | -0.233 to -0.226 | 0.47 to 0.55 | 3.14 | 1.90 | 1983 |
 | fast_1p32V_m40C | -0.113 to -0.109 | 0.49 to 0.57 | 3.25 | 2.03 | 164 |
 
-While an input is low in evaluate, a steady current flows through M1, the leg and Meval (about 1.75 uA at typ). The Liberty gives it as the leakage of that state, 2.1 uW at typ, so the block's power figure must count the time that a hit is held in evaluate. The leakage of CCDOR8 leaves out CCDREF, whose own Liberty carries it, because one CCDREF serves every gate on its VREF net.
+While an input is low in evaluate, a steady current flows through M1, the leg and Meval. The same Liberty gives it as the leakage of that state, 2.1 uW at typ (1.75 uA from VDD), so the block's power figure must count the time that a hit is held in evaluate. The leakage of CCDOR8 leaves out CCDREF, whose own Liberty carries it, because one CCDREF serves every gate on its VREF net.
 
 ## Planted faults
 

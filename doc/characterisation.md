@@ -82,7 +82,7 @@ A domino cell is characterised with its fixture in the deck, so VREF of CCDOR8 c
 
 The input setup is the latest rise of the input, between the 50% points of the input and CLK, at which Y stays above 0.9 VDD through an evaluate phase of 100 ns. Each trial watches Y for 200 ns, because near the boundary the time at which Y switches moves by tens of nanoseconds with small changes in the run, such as the time step. ngspice finds it by bisection in `.control`: one trial at 1 ns before CLK, which must pass, one at the settle window after CLK, which must fail, and 12 halving steps. The characteriser reads every trial back and replays the bisection, so a trial that ngspice decided differently, a bisection that found no failing point and a failed measurement each stop the run. Setup figures are negative, because a leg that turns off shortly after CLK rises has not pulled DYN far enough to switch the first inverter.
 
-Note that the evaluate phase length matters. A leg that conducts after CLK rises leaves node A below VDD, and M2 mirrors the slow recovery of A through M1 into DYN long after the leg is off. At typ, an input rising 0.25 ns after CLK switched Y after about 15 ns, so a figure taken over 5 ns would have let it pass. The figure holds for evaluate phases up to 100 ns (clock periods up to 200 ns at half duty).
+Note that the evaluate phase length matters. A leg that conducts after CLK rises leaves node A below VDD, and M2 mirrors the slow recovery of A through M1 into DYN long after the leg is off. In a transient trial of this release on the extracted CCDOR8 at typ (its own CCDREF, 1 fF on Y, deck not committed), an input rising 0.25 ns after CLK left Y high at 10 ns and low at 20 ns, so a figure taken over 5 ns would have let it pass. The figure holds for evaluate phases up to 100 ns (clock periods up to 200 ns at half duty).
 
 ## Flops
 
