@@ -10,7 +10,8 @@ from kodyn import sta, tree
 from kodyn.characterise import corners, liberty
 from kodyn.characterise.liberty import Group, LibertyError
 from kodyn.characterise.logic import Function, FunctionError
-from kodyn.lookup import CompareError, attribute, check_units, leakage_at, lookup
+from kodyn.lookup import (CompareError, attribute, check_units, constraint_at, leakage_at, lookup,
+                          pulse_width_at, table_index, table_rows)
 from kodyn.sta import StaError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +20,7 @@ KIT_CELLS = {"INV_X4": "sg13g2_inv_4"}
 # Operating points of the comparison
 SLEW_NS = 0.05
 LOADS_PF = (0.01, 0.1)
-LOAD_PF = 0.01  # the one load of a tree comparison
+LOAD_PF = 0.01  # the one load of a tree and a flop comparison
 
 # Evaluate time of the example in the held-hit paragraph
 EVALUATE_NS = 5.0
@@ -335,6 +336,308 @@ def tree_page(cell: str, lib: Path, work: Path, read) -> str:
               f" tree {found[-1].tree.worst.arrival * 1000:.4g} ps", flush=True)
     return tree_report(cell, tree.TREES[cell], found, sta.version())
 
+# Flops against kit flops
+
+@dataclass(frozen=True)
+class KitFlop:
+    cell: str
+    count: int  # kit cells that hold as many bits as the kodyn cell
+    design: str
+
+
+FLOPS = {
+    "DFF2": KitFlop("sg13g2_dfrbpq_1", 2, "Both bits share one clock buffer, where each sg13g2_dfrbpq_1 has its own."
+                    " The kit cell also has an active-low reset, RESET_B, and no inverted output. Its leakage"
+                    " states include those with RESET_B low."),
+}
+EDGES = {"rise": "rise_constraint", "fall": "fall_constraint"}
+
+
+@dataclass
+class Bit:
+    data: str
+    output: str
+    inverted: str | None
+    delays: dict[tuple[str, str], float]  # ns, keyed by output pin role and edge
+    setup: dict[str, float]  # ns, keyed by data edge
+    hold: dict[str, float]
+
+
+@dataclass
+class Flop:
+    name: str
+    clock: str
+    area: float  # um²
+    bits: list[Bit]
+    pulse_high: float  # ns
+    pulse_low: float
+    clock_capacitance: float  # pF, the whole pin
+    leakage: float  # pW, the worst state
+
+
+@dataclass
+class FlopComparison:
+    name: str
+    ours: Flop
+    kit: Flop
+    revision: str
+
+
+def clock_arc(cell: Group, pin: Group, clock: str, kind: str) -> Group:
+    arcs = [arc for arc in pin.find("timing")
+            if arc.attributes.get("related_pin") == clock and arc.attributes.get("timing_type") == kind]
+    if len(arcs) != 1:
+        raise CompareError(f"{cell.names[0]}: {pin.names[0]} has {len(arcs)} {kind} groups related to {clock},"
+                           " expected one")
+    return arcs[0]
+
+
+def constraints(library: Group, cell: Group, pin: Group, clock: str, kind: str) -> dict[str, float]:
+    arc = clock_arc(cell, pin, clock, kind)
+    return {edge: constraint_at(library, arc.one(table), SLEW_NS, SLEW_NS) for edge, table in EDGES.items()}
+
+
+def bit_figures(library: Group, cell: Group, register: Group, clock: str) -> Bit:
+    name = cell.names[0]
+    if len(register.names) != 2:
+        raise CompareError(f"{name}: ff ({', '.join(register.names)}) names {len(register.names)} states, expected two")
+    state, inverse = register.names
+    if register.attributes.get("clocked_on") != clock:
+        raise CompareError(f"{name}: ff ({state}) is clocked on {register.attributes.get('clocked_on')!r},"
+                           f" expected {clock}")
+
+    # Find the data pin and the outputs of this register
+    inputs = {pin.names[0]: pin for pin in pins(cell, "input")}
+    data = str(register.attributes.get("next_state", "")).strip()
+    if data not in inputs:
+        raise CompareError(f"{name}: ff ({state}) has next_state {data!r}, which is no input pin")
+    by_function = {}
+    for pin in pins(cell, "output"):
+        by_function.setdefault(str(pin.attributes.get("function", "")).strip(), []).append(pin)
+    outputs = by_function.get(state, [])
+    inverted = by_function.get(inverse, [])
+    if len(outputs) != 1 or len(inverted) > 1:
+        raise CompareError(f"{name}: {len(outputs)} outputs of {state} and {len(inverted)} of {inverse},"
+                           " expected one and at most one")
+
+    # Read the clock-to-output delays
+    delays = {}
+    for role, pin in (("Q", outputs[0]), ("QN", inverted[0] if inverted else None)):
+        if pin is None:
+            continue
+        arc = clock_arc(cell, pin, clock, "rising_edge")
+        for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
+            delays[(role, edge)] = lookup(library, arc.one(table), SLEW_NS, LOAD_PF)
+
+    setup = constraints(library, cell, inputs[data], clock, "setup_rising")
+    hold = constraints(library, cell, inputs[data], clock, "hold_rising")
+    return Bit(data, outputs[0].names[0], inverted[0].names[0] if inverted else None, delays, setup, hold)
+
+
+def flop_figures(library: Group, name: str) -> Flop:
+    cell = library.one("cell", name)
+    clock = clock_pin(cell)
+    clock_name = clock.names[0]
+    registers = cell.find("ff")
+    if not registers:
+        raise CompareError(f"{name} has no ff group")
+    bits = [bit_figures(library, cell, register, clock_name) for register in registers]
+
+    # Read the pulse widths of CLK
+    arc = clock_arc(cell, clock, clock_name, "min_pulse_width")
+    high = pulse_width_at(library, arc.one("rise_constraint"), SLEW_NS)
+    low = pulse_width_at(library, arc.one("fall_constraint"), SLEW_NS)
+
+    states = cell.find("leakage_power")
+    if not states:
+        raise CompareError(f"{name} has no leakage_power group")
+    leakage = max(attribute(state, "value") for state in states)
+    return Flop(name, clock_name, attribute(cell, "area"), bits, high, low, attribute(clock, "capacitance"), leakage)
+
+
+def worst(values: list[float]) -> float:
+    """The largest figure, as the worst of several delays, setups or holds."""
+    return max(values)
+
+
+def slowest_delay(flop: Flop, role: str, edge: str) -> float | None:
+    """The slower bit's delay in ps, or None where the cell lacks that output."""
+    if not all((role, edge) in bit.delays for bit in flop.bits):
+        return None
+    return worst([bit.delays[(role, edge)] * 1000 for bit in flop.bits])
+
+
+def flop_rows(ours: Flop, kit: Flop, count: int) -> list[tuple[str, float, float | None]]:
+    rows = [(f"Area, the kit's for {tree.COUNTS.get(count, count)} cells (um²)", ours.area, kit.area * count)]
+    for role in ("Q", "QN"):
+        for edge, word in (("rise", "rising"), ("fall", "falling")):
+            delay = slowest_delay(ours, role, edge)
+            if delay is not None:
+                rows.append((f"{ours.clock} to {role} {word} (ps)", delay, slowest_delay(kit, role, edge)))
+    for check in ("setup", "hold"):
+        for edge, word in (("rise", "rising"), ("fall", "falling")):
+            rows.append((f"{check.capitalize()}, {word} data (ps)",
+                         *(worst([getattr(bit, check)[edge] * 1000 for bit in flop.bits]) for flop in (ours, kit))))
+        rows.append((f"{check.capitalize()}, the worse of the two (ps)",
+                     *(worst([value * 1000 for bit in flop.bits for value in getattr(bit, check).values()])
+                       for flop in (ours, kit))))
+    rows += [
+        (f"Minimum pulse width, {ours.clock} high (ps)", ours.pulse_high * 1000, kit.pulse_high * 1000),
+        (f"Minimum pulse width, {ours.clock} low (ps)", ours.pulse_low * 1000, kit.pulse_low * 1000),
+        (f"{ours.clock} capacitance per bit (fF)", ours.clock_capacitance * 1000 / len(ours.bits),
+         kit.clock_capacitance * 1000 / len(kit.bits)),
+        ("Worst leakage per bit (pW)", ours.leakage / len(ours.bits), kit.leakage / len(kit.bits)),
+    ]
+    return rows
+
+
+def positive_ratio(ours: float, theirs: float) -> str:
+    return f"{ours / theirs:.2f}" if ours > 0 and theirs > 0 else "n/a"
+
+
+def flop_table(cell: str, entry: KitFlop, found: FlopComparison) -> list[str]:
+    lines = [f"| Figure | {cell} | {entry.cell} | {cell} over kit |", "|---|---|---|---|"]
+    for label, ours, theirs in flop_rows(found.ours, found.kit, entry.count):
+        if theirs is None:
+            lines.append(f"| {label} | {ours:.4g} | n/a | n/a |")
+        else:
+            lines.append(f"| {label} | {ours:.4g} | {theirs:.4g} | {positive_ratio(ours, theirs)} |")
+    return lines
+
+
+def bit_table(flop: Flop) -> list[str]:
+    lines = [f"| Figure | {' | '.join(f'Bit {number} ({bit.data})' for number, bit in enumerate(flop.bits))} |",
+             "|---" * (len(flop.bits) + 1) + "|"]
+    for check in ("setup", "hold"):
+        for edge, word in (("rise", "rising"), ("fall", "falling")):
+            cells = " | ".join(f"{getattr(bit, check)[edge] * 1000:.4g}" for bit in flop.bits)
+            lines.append(f"| {check.capitalize()}, {word} data (ps) | {cells} |")
+    for role in ("Q", "QN"):
+        for edge, word in (("rise", "rising"), ("fall", "falling")):
+            if all((role, edge) in bit.delays for bit in flop.bits):
+                cells = " | ".join(f"{bit.delays[(role, edge)] * 1000:.4g}" for bit in flop.bits)
+                lines.append(f"| {flop.clock} to {role} {word} (ps) | {cells} |")
+    return lines
+
+
+def port_table(flops: list[Flop]) -> list[str]:
+    lines = ["| Cell | Bit | Data | Q | QN |", "|---|---|---|---|---|"]
+    for flop in flops:
+        for number, bit in enumerate(flop.bits):
+            lines.append(f"| {flop.name} | {number} | {bit.data} | {bit.output} | {bit.inverted or 'none'} |")
+    return lines
+
+
+def flop_measure(cell: str, library: Group, kit: Group, corner: corners.Corner) -> FlopComparison:
+    """Both sides of a flop comparison at one corner."""
+    check_units(library, corner.vdd)
+    check_units(kit, corner.vdd)
+    entry = FLOPS[cell]
+    ours, theirs = flop_figures(library, cell), flop_figures(kit, entry.cell)
+    if len(ours.bits) != entry.count * len(theirs.bits):
+        raise CompareError(f"{cell} holds {len(ours.bits)} bits, but {entry.count} {entry.cell} hold"
+                           f" {entry.count * len(theirs.bits)}")
+    return FlopComparison(corner.name, ours, theirs, revision(kit))
+
+
+def grid_note(kit: Group, entry: KitFlop) -> str:
+    """The index points of the kit's setup table and its first entry."""
+    cell = kit.one("cell", entry.cell)
+    clock = clock_pin(cell).names[0]
+    register = cell.find("ff")[0]
+    data = cell.one("pin", str(register.attributes.get("next_state", "")).strip())
+    table = clock_arc(cell, data, clock, "setup_rising").one("rise_constraint")
+    if table.names[0] == "scalar":
+        return f"The kit's setup of {entry.cell} is a single value, so it holds at any slew."
+    template = kit.one("lu_table_template", table.names[0])
+    first, second = table_index(table, template, 1), table_index(table, template, 2)
+    value = table_rows(table)[0][0]
+    spans = []
+    for points in (first, second):
+        lower, upper, _ = liberty.bracket(points, SLEW_NS, "slew")
+        spans.append(f"{points[lower] * 1000:.4g} and {points[upper] * 1000:.4g} ps")
+    return (f"The kit's setup table of {entry.cell} for rising data at the typical corner steps the data slew through"
+            f" {', '.join(f'{point * 1000:.4g}' for point in first)} ps and the clock slew through"
+            f" {', '.join(f'{point * 1000:.4g}' for point in second)} ps. Each kit setup at {SLEW_NS * 1000:g} ps"
+            f" is therefore interpolated between {spans[0]} of data slew and between {spans[1]} of clock slew."
+            f" Its first entry, at {first[0] * 1000:.4g} ps data slew and"
+            f" {second[0] * 1000:.4g} ps clock slew, is {value * 1000:.4g} ps.")
+
+
+def flop_report(cell: str, found: list[FlopComparison], typical_kit: Group) -> str:
+    entry = FLOPS[cell]
+    names = [comparison.name for comparison in found]
+    revisions = sorted({comparison.revision for comparison in found})
+    ours, kit = found[0].ours, found[0].kit
+    inputs = [bit.data for bit in ours.bits]
+    inputs = ", ".join(inputs[:-1]) + " and " + inputs[-1] if len(inputs) > 1 else inputs[0]
+    count = tree.COUNTS.get(len(ours.bits), len(ours.bits))
+    kit_count = tree.COUNTS.get(entry.count, entry.count)
+    lines = [
+        f"# {cell} against {kit_count} {entry.cell}",
+        "",
+        f"Generated by kodyn.compare from the kodyn Liberty that `make lib` characterises (kodyn_CORNER.lib) and"
+        f" the kit's sg13g2_stdcell_CORNER.lib (revision {', '.join(revisions)}), at {', '.join(names[:-1])} and"
+        f" {names[-1]}. Do not edit. Every CI run writes this page again, and signoff's rebuilt check holds the"
+        " committed copy equal to it.",
+        "",
+        f"{cell} registers {count} bits, {inputs}, on the rising edge of {ours.clock}, where you would otherwise"
+        f" place {kit_count} {entry.cell}, one for each bit. {entry.design} The table gives the ports of each"
+        " bit as the ff groups of each Liberty name them.",
+        "",
+        *port_table([ours, kit]),
+        "",
+        "## How the figures are taken",
+        "",
+        "Every figure is read from each library's Liberty by bilinear interpolation in its tables, as OpenSTA"
+        " reads them. A point that lies outside a table stops the page and is never extrapolated.",
+        "",
+        f"The area of {cell} stands against that of {kit_count} {entry.cell}, and every other figure of the kit"
+        f" column is one kit cell's. The delays from {ours.clock} to Q and to QN are the cell_rise and cell_fall"
+        f" of the rising_edge arc, at {SLEW_NS * 1000:g} ps clock slew and {LOAD_PF * 1000:g} fF on the output."
+        + (" The kit cell has no QN, so its QN rows read n/a." if kit.bits[0].inverted is None else ""),
+        "",
+        "Setup and hold are the rise_constraint (rising data) and fall_constraint (falling data) of the"
+        " setup_rising and hold_rising groups on each data pin, at"
+        f" {SLEW_NS * 1000:g} ps data slew and {SLEW_NS * 1000:g} ps clock slew. Each library's template must"
+        " give the data slew (constrained_pin_transition) as variable_1 and the clock slew"
+        " (related_pin_transition) as variable_2, and a template in any other order stops the page. The worse"
+        " of rising and falling data is the larger figure, since it asks more of the data path.",
+        "",
+        f"For {cell} the first table of each corner gives the worst bit of each row, which is the slower bit for a"
+        " delay and the larger for a setup or hold. The second table gives every bit, so that you see the hold"
+        " of each data pin.",
+        "",
+        f"A kodyn setup or hold point is the data edge, against {ours.clock}, at which clock-to-Q has grown by"
+        " 10% over its value with the data settled long before. The kit's Liberty does not state how its setup"
+        " and hold points were found, so the two columns need not rest on the same definition.",
+        "",
+        grid_note(typical_kit, entry),
+        "",
+        f"The minimum pulse widths of {ours.clock} high and low are the rise_constraint and fall_constraint of"
+        f" the min_pulse_width group on {ours.clock}, at {SLEW_NS * 1000:g} ps clock slew. The capacitance of"
+        f" {ours.clock} per bit is the capacitance attribute of the pin over the cell's bits, so that {cell}'s is"
+        " half of its pin's and the kit cell's is the whole of its pin's. Leakage per bit is the largest"
+        " leakage_power over all states of the cell, divided in the same way.",
+        "",
+        f"The last column gives {cell} over the kit where both figures are positive. It reads n/a where a figure"
+        " is zero or negative, as a hold time often is.",
+    ]
+    for comparison in found:
+        lines += ["", f"## {comparison.name}", "", *flop_table(cell, entry, comparison), "",
+                  f"Each bit of {cell} at {comparison.name} has these figures.", "", *bit_table(comparison.ours)]
+    return "\n".join(lines) + "\n"
+
+
+def flop_page(cell: str, lib: Path, read) -> str:
+    found = []
+    for corner in corners.pick(corners.LIBERTY):
+        kit = read(kit_liberty(corner.name))
+        found.append(flop_measure(cell, read(lib / f"kodyn_{corner.name}.lib"), kit, corner))
+        delay = worst([value for bit in found[-1].ours.bits for key, value in bit.delays.items() if key[0] == "Q"])
+        print(f"compare: {cell} at {corner.name}, CLK to Q {delay * 1000:.4g} ps", flush=True)
+    return flop_report(cell, found, read(kit_liberty(corners.LIBERTY[0])))
+
 
 def main() -> int:
     parser = argparse.ArgumentParser(prog="python -m kodyn.compare", description=__doc__)
@@ -365,10 +668,13 @@ def main() -> int:
             elif cell in tree.TREES:
                 path.write_text(tree_page(cell, arguments.lib, arguments.work, read))
                 print(f"compare: {cell} against {tree.TREES[cell].title} -> {path}", flush=True)
+            elif cell in FLOPS:
+                path.write_text(flop_page(cell, arguments.lib, read))
+                print(f"compare: {cell} against {FLOPS[cell].count} {FLOPS[cell].cell} -> {path}", flush=True)
         for cell in arguments.untimed:
             if cell in arguments.cells:
                 raise CompareError(f"{cell} is named both timed and untimed")
-            if cell in tree.TREES or cell in KIT_CELLS:
+            if cell in tree.TREES or cell in KIT_CELLS or cell in FLOPS:
                 if read(ours_path).find("cell", cell):
                     raise CompareError(f"{cell} has Liberty in {ours_path.name}, so it must be compared")
                 print(f"compare: {cell} has no Liberty yet, so its page is not written", flush=True)

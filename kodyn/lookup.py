@@ -17,6 +17,9 @@ AXES = {
     "total_output_net_capacitance": "load",
 }
 
+# Setup and hold tables, data slew first
+CONSTRAINT_AXES = ("constrained_pin_transition", "related_pin_transition")
+
 
 class CompareError(ValueError):
     pass
@@ -57,50 +60,108 @@ def one_dimensional(indices: list[float], values: list[float], point: float, axi
     return values[lower] * (1 - along) + values[upper] * along
 
 
-def lookup(library: Group, table: Group, slew: float, load: float) -> float:
-    """A table's value at one slew and load, with its axes taken from its template."""
+def bilinear(first: list[float], second: list[float], rows: list[list[float]], point: tuple[float, float],
+             axes: tuple[str, str]) -> float:
+    row, next_row, across = liberty.bracket(first, point[0], axes[0])
+    column, next_column, along = liberty.bracket(second, point[1], axes[1])
+    low = rows[row][column] * (1 - along) + rows[row][next_column] * along
+    high = rows[next_row][column] * (1 - along) + rows[next_row][next_column] * along
+    return low * (1 - across) + high * across
+
+
+def table_rows(table: Group) -> list[list[float]]:
     if not table.names:
         raise CompareError(f"{table.kind} names no template")
-    template_name = table.names[0]
     try:
-        rows = [liberty.values(row) for row in table.attributes["values"][0]]
+        return [liberty.values(row) for row in table.attributes["values"][0]]
     except (KeyError, IndexError):
-        raise CompareError(f"{table.kind} ({template_name}) has no values") from None
-    if template_name == "scalar":
-        if len(rows) != 1 or len(rows[0]) != 1:
-            raise CompareError(f"{table.kind} (scalar) holds more than one value")
-        return rows[0][0]
-    kind = "power_lut_template" if table.kind.endswith("_power") else "lu_table_template"
-    template = library.one(kind, template_name)
-    axes = []
+        raise CompareError(f"{table.kind} ({table.names[0]}) has no values") from None
+
+
+def single(table: Group, rows: list[list[float]]) -> float:
+    if len(rows) != 1 or len(rows[0]) != 1:
+        raise CompareError(f"{table.kind} (scalar) holds more than one value")
+    return rows[0][0]
+
+
+def variables(template: Group) -> list[str]:
+    found = []
     for number in (1, 2, 3):
         variable = template.attributes.get(f"variable_{number}")
         if variable is None:
             break
+        found.append(variable)
+    return found
+
+
+def table_index(table: Group, template: Group, number: int) -> list[float]:
+    """Indices from the table, else from its template."""
+    for source in (table, template):
+        if f"index_{number}" in source.attributes:
+            return liberty.values(source.attributes[f"index_{number}"][0][0])
+    raise CompareError(f"{table.kind} ({table.names[0]}) has no index_{number}")
+
+
+def lookup(library: Group, table: Group, slew: float, load: float) -> float:
+    """A table's value at one slew and load, with its axes taken from its template."""
+    rows = table_rows(table)
+    template_name = table.names[0]
+    if template_name == "scalar":
+        return single(table, rows)
+    kind = "power_lut_template" if table.kind.endswith("_power") else "lu_table_template"
+    template = library.one(kind, template_name)
+    axes = []
+    for variable in variables(template):
         if variable not in AXES:
-            raise CompareError(f"{label(template)}: variable_{number} {variable} is neither slew nor load")
+            raise CompareError(f"{label(template)}: {variable} is neither slew nor load")
         axes.append(AXES[variable])
     point = {"slew": slew, "load": load}
 
-    # Take the indices from the table, else from its template
-    def index(number: int) -> list[float]:
-        for source in (table, template):
-            if f"index_{number}" in source.attributes:
-                return liberty.values(source.attributes[f"index_{number}"][0][0])
-        raise CompareError(f"{table.kind} ({template_name}) has no index_{number}")
-
     if len(axes) == 1:
-        indices = index(1)
+        indices = table_index(table, template, 1)
         flat = [value for row in rows for value in row]
         if len(flat) != len(indices):
             raise CompareError(f"{table.kind} ({template_name}) holds {len(flat)} values for {len(indices)} indices")
         return one_dimensional(indices, flat, point[axes[0]], axes[0])
     if sorted(axes) != ["load", "slew"]:
         raise CompareError(f"{label(template)} has axes {axes}, expected slew and load")
-    first, second = index(1), index(2)
+    first, second = table_index(table, template, 1), table_index(table, template, 2)
     if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
         raise CompareError(f"{table.kind} ({template_name}) is not {len(first)} by {len(second)}")
-    return liberty.interpolate(liberty.Table(first, second, rows), point[axes[0]], point[axes[1]])
+    return bilinear(first, second, rows, (point[axes[0]], point[axes[1]]), (axes[0], axes[1]))
+
+
+def constraint_at(library: Group, table: Group, data_slew: float, clock_slew: float) -> float:
+    """A setup or hold table's value at one data slew and one clock slew."""
+    rows = table_rows(table)
+    if table.names[0] == "scalar":
+        return single(table, rows)
+    template = library.one("lu_table_template", table.names[0])
+    found = variables(template)
+    if found != list(CONSTRAINT_AXES):
+        raise CompareError(f"{label(template)} has variables {', '.join(found) or 'none'}, expected"
+                           f" {CONSTRAINT_AXES[0]} (data slew) then {CONSTRAINT_AXES[1]} (clock slew)")
+    first, second = table_index(table, template, 1), table_index(table, template, 2)
+    if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
+        raise CompareError(f"{table.kind} ({table.names[0]}) is not {len(first)} by {len(second)}")
+    return bilinear(first, second, rows, (data_slew, clock_slew), ("data slew", "clock slew"))
+
+
+def pulse_width_at(library: Group, table: Group, clock_slew: float) -> float:
+    """A min_pulse_width table's value at one clock slew, from a scalar or a table over the clock slew."""
+    rows = table_rows(table)
+    if table.names[0] == "scalar":
+        return single(table, rows)
+    template = library.one("lu_table_template", table.names[0])
+    found = variables(template)
+    if len(found) != 1 or found[0] not in CONSTRAINT_AXES:
+        raise CompareError(f"{label(template)} has variables {', '.join(found) or 'none'}, expected one"
+                           " transition of the clock pin")
+    indices = table_index(table, template, 1)
+    flat = [value for row in rows for value in row]
+    if len(flat) != len(indices):
+        raise CompareError(f"{table.kind} ({table.names[0]}) holds {len(flat)} values for {len(indices)} indices")
+    return one_dimensional(indices, flat, clock_slew, "clock slew")
 
 
 def leakage_at(cell: Group, values: dict[str, bool]) -> float:
