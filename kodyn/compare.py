@@ -671,6 +671,8 @@ def main() -> int:
             elif cell in FLOPS:
                 path.write_text(flop_page(cell, arguments.lib, read))
                 print(f"compare: {cell} against {FLOPS[cell].count} {FLOPS[cell].cell} -> {path}", flush=True)
+            else:
+                print(f"compare: {cell} has no kit equivalent, so it has no page", flush=True)
         for cell in arguments.untimed:
             if cell in arguments.cells:
                 raise CompareError(f"{cell} is named both timed and untimed")

@@ -312,8 +312,11 @@ def test_untimed_cell_gets_no_page(tmp_path, monkeypatch, capsys):
     folder.mkdir()
     (folder / "kodyn_typ_1p20V_25C.lib").write_text(OURS.read_text())
     assert run(monkeypatch, tmp_path, "TAP", "--untimed", "CCDOR8", "--lib", str(folder)) == 0
-    assert "CCDOR8 has no Liberty yet" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "CCDOR8 has no Liberty yet" in output
+    assert "TAP has no kit equivalent, so it has no page" in output
     assert not (tmp_path / "doc" / "CCDOR8.md").exists()
+    assert not (tmp_path / "doc" / "TAP.md").exists()
 
 
 def test_untimed_cell_with_liberty_fails(libraries, tmp_path, monkeypatch, capsys):
