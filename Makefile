@@ -9,7 +9,7 @@ export UV_PYTHON_DOWNLOADS := never
 export PYTHONPATH := $(CURDIR)
 # Cells drawn before their Liberty form exists get a model with no specify block
 TIMED := INV_X4 TAP FILL CCDREF CCDOR8
-UNTIMED :=
+UNTIMED := DFF2
 CELLS := $(TIMED) $(UNTIMED)
 CELL ?=
 

@@ -7,6 +7,7 @@ from kodyn import devices
 
 # Rule values come from the techParams of the kit's PCell library, in um
 NAMES = {
+    "ACTIVE_WIDTH": "Act_a",
     "ACTIVE_SPACE": "Act_b",
     "POLY_WIDTH": "Gat_a",
     "POLY_SPACE": "Gat_b",
