@@ -1,5 +1,6 @@
 """Flop family layout."""
 
+import math
 from dataclasses import dataclass, field
 from itertools import combinations
 
@@ -10,7 +11,7 @@ from kodyn import devices, rules, template
 from kodyn.draw import DBU, Cell, bbox, to_dbu
 from kodyn.template import Box
 
-# Channel slots on the horizontal tracks between the two diffusion rows
+# Channel slots between the two diffusion rows
 # Each split clock column takes its pMOS gate two slots above its nMOS gate, so
 # CKN runs on two slots, one above and one below CKP.
 CKN_HIGH = 7
@@ -28,6 +29,27 @@ QN_REACH = 2.0
 
 SUPPLY = {"VDD": "VSS", "PF": "NF", "PH": "NH"}
 RAILS = {"VDD", "VSS"}
+
+
+def slot_y(slot: int) -> float:
+    """Height of a channel slot.
+
+    Pin slots sit on their tracks. The CKN slots carry no pin, so they close up
+    on their neighbours as far as two via landings allow, which leaves the
+    diffusion rows more room.
+    """
+    pitch = 2 * (rules.VIA1_SIZE / 2 + rules.VIA1_ENCLOSURE) + rules.METAL1_SPACE
+    if slot == CKN_HIGH:
+        return template.snap(template.horizontal_track(LOCAL_HIGH) + pitch)
+    if slot == CKN_LOW:
+        return template.snap(template.horizontal_track(LOCAL_LOW) - pitch)
+    return template.horizontal_track(slot)
+
+
+def row_edges() -> tuple[float, float]:
+    """Bottom of the nMOS diffusion and top of the pMOS diffusion, a Metal1 space off the rails."""
+    space = rules.METAL1_SPACE
+    return template.RAIL_WIDTH / 2 + space, template.HEIGHT - template.RAIL_WIDTH / 2 - space
 
 
 def middle(box: Box) -> float:
@@ -130,8 +152,7 @@ class Flop:
         self.straps: list[float] = []
         self.pins: list[tuple[str, int, float, float, float, float]] = []
         self.nodes: dict[str, list[tuple[str, Box]]] = {}
-        self.nmos_y = template.RAIL_WIDTH / 2 + rules.METAL1_SPACE
-        self.pmos_top = template.HEIGHT - template.RAIL_WIDTH / 2 - rules.METAL1_SPACE
+        self.nmos_y, self.pmos_top = row_edges()
 
     def add(self, slot: int, net: str, left: float, right: float) -> None:
         self.slots.setdefault(slot, []).append(Item(net, template.snap(left), template.snap(right)))
@@ -264,38 +285,43 @@ class Flop:
             self.cell.box("GatPoly", rect(x - half, lower.top, x + half, upper.bottom))
             self.contact(column, column.pmos_gate, column.pmos_slot)
             return
-        pmos_y = template.horizontal_track(column.pmos_slot)
-        nmos_y = template.horizontal_track(column.nmos_slot)
+        pmos_y = slot_y(column.pmos_slot)
+        nmos_y = slot_y(column.nmos_slot)
         self.cell.box("GatPoly", rect(x - half, pmos_y, x + half, upper.bottom))
         self.cell.box("GatPoly", rect(x - half, lower.top, x + half, nmos_y))
         self.contact(column, column.pmos_gate, column.pmos_slot)
         self.contact(column, column.nmos_gate, column.nmos_slot)
 
     def contact(self, column: Column, net: str, slot: int, offset: float = 0.0) -> None:
-        y = template.horizontal_track(slot)
+        y = slot_y(slot)
         x = column.x + offset
         metal = self.cell.poly_contact(x, y, vertical=offset != 0.0)
         self.add(slot, net, metal.left, metal.right)
 
-    def strap(self, net: str, slots: list[int]) -> float:
-        """Join the pMOS and nMOS strips of a net on Metal2, with a via on each slot of its wiring."""
-        upper = self.strip(net, "pmos")
-        lower = self.strip(net, "nmos")
-        x = template.snap((lower.left + lower.right) / 2)
-        top = template.snap((upper.bottom + upper.top) / 2)
-        bottom = template.snap((lower.bottom + lower.top) / 2)
-        for y in (top, bottom):
-            self.via(x, y, horizontal=False)
-        for slot in slots:
-            y = template.horizontal_track(slot)
-            self.via(x, y)
-            landing = template.pin_landing(x, y)
-            self.add(slot, net, landing.left, landing.right)
+    def strap(self, net: str, slots: list[int]) -> None:
+        """Join each pMOS strip of a net to the nMOS strip below it on Metal2, with a via on each slot of its wiring."""
+        uppers = sorted((box for kind, box in self.nodes.get(net, []) if kind == "pmos"), key=lambda box: box.left)
+        lowers = sorted((box for kind, box in self.nodes.get(net, []) if kind == "nmos"), key=lambda box: box.left)
+        if not uppers or len(uppers) != len(lowers):
+            raise ValueError(f"net {net} has {len(uppers)} pMOS and {len(lowers)} nMOS nodes to strap")
         metal2 = rules.METAL_WIDTH / 2
         endcap = rules.VIA1_SIZE / 2 + rules.METAL_VIA_ENDCAP
-        self.cell.box("Metal2", rect(x - metal2, bottom - endcap, x + metal2, top + endcap))
-        self.straps.append(x)
-        return x
+        for upper, lower in zip(uppers, lowers):
+            x = template.snap(middle(lower))
+            top = template.snap((upper.bottom + upper.top) / 2)
+            bottom = template.snap((lower.bottom + lower.top) / 2)
+            for y in (top, bottom):
+                self.via(x, y, horizontal=False)
+            for slot in slots:
+                y = slot_y(slot)
+                self.via(x, y)
+                landing = template.pin_landing(x, y)
+                self.add(slot, net, landing.left, landing.right)
+            self.cell.box("Metal2", rect(x - metal2, bottom - endcap, x + metal2, top + endcap))
+            self.straps.append(x)
+
+    def node_xs(self, net: str) -> list[float]:
+        return sorted(middle(box) for kind, box in self.nodes.get(net, []) if kind == "nmos")
 
     def via(self, x: float, y: float, horizontal: bool = True) -> None:
         half = rules.VIA1_SIZE / 2
@@ -335,7 +361,7 @@ class Flop:
         height = rules.VIA1_SIZE + 2 * rules.VIA1_ENCLOSURE
         length = template.snap(rules.METAL1_AREA / height + template.GRID)
         for net, slot, anchor_left, anchor_right, low, high in self.pins:
-            y = template.horizontal_track(slot)
+            y = slot_y(slot)
             choices = []
             for x in template.vertical_tracks(self.cell.width):
                 landing = template.pin_landing(x, y)
@@ -362,7 +388,7 @@ class Flop:
         space = rules.METAL1_SPACE
         half = rules.METAL1_WIDTH / 2
         for slot, items in sorted(self.slots.items()):
-            y = template.horizontal_track(slot)
+            y = slot_y(slot)
             spans: dict[str, list[float]] = {}
             for item in items:
                 span = spans.setdefault(item.net, [item.left, item.right])
@@ -380,7 +406,7 @@ class Flop:
         space = rules.METAL1_SPACE
         half = rules.VIA1_SIZE / 2 + rules.VIA1_ENCLOSURE
         for slot, items in self.slots.items():
-            y = template.horizontal_track(slot)
+            y = slot_y(slot)
             for item in items:
                 for net, strips in self.nodes.items():
                     for kind, strip in strips:
@@ -425,6 +451,20 @@ def inner_tracks(inner: list[str], anchors: dict[str, float], straps: list[float
 def pick(inner: list[str], pins: dict[str, float], free: list[float]) -> list[float]:
     """Give the inner pins, in order, the free tracks nearest to their columns."""
     return list(min(combinations(free, len(inner)), key=lambda tracks: sum(abs(track - pins[net]) for net, track in zip(inner, tracks))))
+
+
+def fingers(pmos_width: float, nmos_width: float) -> int:
+    """Fingers of the clock driver, which sits under all three clock slots."""
+    half = rules.VIA1_SIZE / 2 + rules.VIA1_ENCLOSURE
+    space = rules.METAL1_SPACE
+    nmos_y, pmos_top = row_edges()
+    pmos_room = pmos_top - (slot_y(CKN_HIGH) + half + space)
+    nmos_room = slot_y(CKN_LOW) - half - space - nmos_y
+    count = max(math.ceil(pmos_width / pmos_room - 1e-9), math.ceil(nmos_width / nmos_room - 1e-9))
+    for width in (pmos_width, nmos_width):
+        if abs(width / count / template.GRID - round(width / count / template.GRID)) > 1e-6:
+            raise ValueError(f"clock driver width {width} um does not split into {count} fingers on the {template.GRID} um grid")
+    return count
 
 
 def bit_groups(bit: int, sizes: dict[str, tuple[float, float]]) -> list[Group]:
@@ -526,7 +566,10 @@ def flop(
     left_bits = list(range(bits // 2))
     right_bits = list(range(bits // 2, bits))
     buffer_in = Column("clock_in", *sizes["clock_in"], "CLK", "CLK", LOCAL_LOW, LOCAL_LOW)
-    buffer_out = Column("clock_out", *sizes["clock_out"], "CKN", "CKN", CKN_HIGH, CKN_HIGH)
+    count = fingers(*sizes["clock_out"])
+    pmos_width, nmos_width = (template.snap(width / count) for width in sizes["clock_out"])
+    buffer_out = [Column("clock_out", pmos_width, nmos_width, "CKN", "CKN", CKN_HIGH, CKN_HIGH) for _ in range(count)]
+    buffer_nodes = ["CKP" if (count - index) % 2 else "VDD" for index in range(count)]
     groups = []
     for bit in left_bits:
         main, outputs = bit_groups(bit, sizes)
@@ -538,20 +581,20 @@ def flop(
     for index, bit in enumerate(right_bits):
         main, outputs = bit_groups(bit, sizes)
         if index == 0:
-            main = Group([buffer_out] + main.columns, ["CKP"] + main.nodes)
+            main = Group(buffer_out + main.columns, buffer_nodes + main.nodes)
         groups += [main, outputs]
 
     # Size the cell on a trial placement
     trial = Flop(Cell(gf.Component(), width=1000 * template.SITE_WIDTH), length)
-    split = next(index for index, group in enumerate(groups) if buffer_out in group.columns)
+    split = next(index for index, group in enumerate(groups) if buffer_out[0] in group.columns)
     start = template.ACTIVE_SIDE_MARGIN + template.PACTIVE_SIDE_MARGIN
     right = trial.place(groups, start, [0.0] * len(groups))
     inner = ([f"D{left_bits[-1]}"] if left_bits else []) + ["CLK", f"D{right_bits[0]}"]
     anchors = {column.pmos_gate: column.x for group in groups for column in group.columns if column.pmos_gate in inner}
     strapped = ["CKN", "CKP"] + [f"{net}{bit}" for bit in range(bits) for net in ("DB", "M", "MB", "S", "SB", "QN")]
-    straps = {net: middle(trial.strip(net, "nmos")) for net in strapped}
-    boundary = (straps["CKN"] + straps["CKP"]) / 2
-    shift, gap, tracks = inner_tracks(inner, anchors, list(straps.values()), boundary, right)
+    straps = [x for net in strapped for x in trial.node_xs(net)]
+    boundary = (max(trial.node_xs("CKN")) + min(trial.node_xs("CKP"))) / 2
+    shift, gap, tracks = inner_tracks(inner, anchors, straps, boundary, right)
     sites = int((right + shift + gap + template.PACTIVE_SIDE_MARGIN) / template.SITE_WIDTH - 1e-9) + 1
     gaps = [gap if index == split else 0.0 for index in range(1, len(groups))]
     for group in groups:
@@ -605,7 +648,7 @@ def flop(
         drawing.contact(column, column.pmos_gate, column.pmos_slot, template.snap(offset))
         drawing.pin(f"Q{bit}", LOCAL_HIGH, (wire.left, wire.right), INPUT_REACH)
         strip = drawing.strip(f"QN{bit}", "pmos")
-        landing = template.pin_landing((strip.left + strip.right) / 2, template.horizontal_track(PIN_HIGH))
+        landing = template.pin_landing((strip.left + strip.right) / 2, slot_y(PIN_HIGH))
         drawing.pin(f"QN{bit}", PIN_HIGH, (landing.left, landing.right), QN_REACH)
 
     drawing.draw_pins()

@@ -78,10 +78,10 @@ def test_single_bit_draws():
         ({"input_nmos_width": 0.295}, "off the 10 nm grid"),
         ({"input_nmos_width": 0.305}, None),
         ({"input_pmos_width": 0.14}, "below"),
-        ({"slave_pass_nmos_width": 0.645}, None),
-        ({"slave_pass_nmos_width": 0.65}, "meets CKN on slot 3"),
-        ({"clock_out_pmos_width": 1.48}, None),
-        ({"clock_out_pmos_width": 1.49}, "meets CKN on slot 7"),
+        ({"slave_pass_nmos_width": 0.675}, None),
+        ({"slave_pass_nmos_width": 0.68}, "meets CKN on slot 3"),
+        ({"clock_out_pmos_width": 1.8}, None),
+        ({"clock_out_pmos_width": 3.1}, "does not split into 3 fingers"),
     ],
 )
 def test_width_limits(parameters, message):
@@ -90,6 +90,30 @@ def test_width_limits(parameters, message):
     else:
         with pytest.raises(ValueError, match=message):
             draw(bits=2, **parameters)
+
+
+# Room under the clock slots, from the slot heights and the rules
+# pMOS: 5.04 - 0.15 - 0.18 - (2.52 + 0.39 + 0.105 + 0.18) = 1.515 um
+# nMOS: (1.68 - 0.39) - 0.105 - 0.18 - (0.15 + 0.18) = 0.675 um
+@pytest.mark.parametrize(
+    "pmos_width, nmos_width, count",
+    [
+        (1.515, 0.3, 1),
+        (1.52, 0.3, 2),
+        (0.6, 0.675, 1),
+        (0.6, 0.68, 2),
+        (3.1, 0.6, 3),
+        (0.6, 1.4, 3),
+    ],
+)
+def test_clock_driver_fingers(pmos_width, nmos_width, count):
+    if count == 3:
+        with pytest.raises(ValueError, match="does not split"):
+            flop.fingers(pmos_width, nmos_width)
+        return
+    found = flop.fingers(pmos_width, nmos_width)
+    print(f"fingers: {pmos_width} and {nmos_width} um -> {found}")
+    assert found == count
 
 
 @pytest.fixture
