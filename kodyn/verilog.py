@@ -21,9 +21,23 @@ class VerilogError(ValueError):
 
 EDGES = {"rise": "posedge", "fall": "negedge"}
 CHECKS = {"setup_rising": "posedge", "setup_falling": "negedge"}
+CONSTRAINT_AXES = ("constrained_pin_transition", "related_pin_transition")
 
 
-def path_lines(cell: str, pin: str, timing: liberty.Group) -> list[str]:
+def flop_data(group: liberty.Group) -> dict[str, tuple[str, str]]:
+    """Each flop state variable with its data pin and the polarity of an output that reads it."""
+    found = {}
+    for flop in group.find("ff"):
+        if len(flop.names) != 2 or "next_state" not in flop.attributes:
+            raise VerilogError(f"{group.names[0]}: an ff group needs two state names and a next_state")
+        state, inverse = flop.names
+        found[state] = (flop.attributes["next_state"], "+")
+        found[inverse] = (flop.attributes["next_state"], "-")
+    return found
+
+
+def path_lines(cell: str, pin: str, timing: liberty.Group, function: str = "",
+               flops: dict[str, tuple[str, str]] | None = None) -> list[str]:
     """Path delays of one output timing group."""
     kind = timing.attributes.get("timing_type", "combinational")
     related = timing.attributes.get("related_pin")
@@ -31,6 +45,13 @@ def path_lines(cell: str, pin: str, timing: liberty.Group) -> list[str]:
         raise VerilogError(f"{cell}: a timing group of {pin} has no related_pin")
     delays = {way: interpolate(liberty.table(timing.one(f"cell_{way}")), SLEW_NS, LOAD_PF)
               for way in EDGES if timing.find(f"cell_{way}")}
+    if kind == "rising_edge":
+        if list(delays) != list(EDGES):
+            raise VerilogError(f"{cell}: rising_edge arc from {related} to {pin} must hold cell_rise and cell_fall")
+        if function not in (flops or {}):
+            raise VerilogError(f"{cell}: the rising_edge arc of {pin} reads {function!r}, which is no flop state of the cell")
+        data, sign = flops[function]
+        return [f"    (posedge {related} => ({pin} {sign}: {data})) = ({delays['rise']:.3f}, {delays['fall']:.3f});"]
     if kind == "combinational":
         if list(delays) != list(EDGES):
             raise VerilogError(f"{cell}: combinational arc from {related} to {pin} must hold cell_rise and cell_fall")
@@ -61,19 +82,71 @@ def check_lines(cell: str, pin: str, timing: liberty.Group) -> list[str]:
     return lines
 
 
+def constraint_value(library: liberty.Group, cell: str, pin: str, group: liberty.Group) -> float:
+    """A constraint table at the specify slews, data slew first as its template says."""
+    template = group.names[0] if group.names else ""
+    axes = library.find("lu_table_template", template)
+    if len(axes) != 1 or tuple(axes[0].attributes.get(f"variable_{number}") for number in (1, 2)) != CONSTRAINT_AXES:
+        raise VerilogError(f"{cell}: the {group.kind} of {pin} needs a template over {' and '.join(CONSTRAINT_AXES)}")
+    return interpolate(liberty.table(group), SLEW_NS, SLEW_NS)
+
+
+def flop_checks(library: liberty.Group, cell: str, pin: str, groups: dict[str, liberty.Group]) -> list[str]:
+    """Setup and hold of a data pin as one $setuphold per data edge."""
+    if set(groups) != {"setup_rising", "hold_rising"}:
+        raise VerilogError(f"{cell}: {pin} has {', '.join(sorted(groups))}, but a flop input needs setup_rising"
+                           " and hold_rising")
+    related = {group.attributes.get("related_pin") for group in groups.values()}
+    if len(related) != 1 or None in related:
+        raise VerilogError(f"{cell}: setup and hold of {pin} must name one related pin")
+    clock = related.pop()
+    lines = []
+    for way, edge in EDGES.items():
+        values = []
+        for kind in ("setup_rising", "hold_rising"):
+            found = groups[kind].find(f"{way}_constraint")
+            if len(found) != 1:
+                raise VerilogError(f"{cell}: the {kind} group of {pin} holds no {way}_constraint")
+            values.append(constraint_value(library, cell, pin, found[0]))
+        lines.append(f"    $setuphold(posedge {clock}, {edge} {pin}, {values[0]:.3f}, {values[1]:.3f});")
+    return lines
+
+
+def width_lines(cell: str, pin: str, timing: liberty.Group) -> list[str]:
+    lines = []
+    for way, edge in EDGES.items():
+        for group in timing.find(f"{way}_constraint"):
+            lines.append(f"    $width({edge} {pin}, {liberty.scalar(group):.3f});")
+    if not lines:
+        raise VerilogError(f"{cell}: the min_pulse_width group of {pin} holds no constraint")
+    return lines
+
+
 def specify(library: liberty.Group, cell: str) -> list[str]:
     """Specify lines for every arc and check of the cell."""
     group = library.one("cell", cell)
-    paths, checks = [], []
+    flops = flop_data(group)
+    paths, checks, widths = [], [], []
     for pin in group.find("pin"):
         name = pin.names[0]
-        output = pin.attributes.get("direction") == "output"
+        if pin.attributes.get("direction") == "output":
+            for timing in pin.find("timing"):
+                paths += path_lines(cell, name, timing, pin.attributes.get("function", ""), flops)
+            continue
+        sequential = {}
         for timing in pin.find("timing"):
-            if output:
-                paths += path_lines(cell, name, timing)
+            kind = timing.attributes.get("timing_type")
+            if kind == "min_pulse_width":
+                widths += width_lines(cell, name, timing)
+            elif kind in ("setup_rising", "hold_rising") and flops:
+                if kind in sequential:
+                    raise VerilogError(f"{cell}: {name} has two {kind} groups")
+                sequential[kind] = timing
             else:
                 checks += check_lines(cell, name, timing)
-    return paths + checks
+        if sequential:
+            checks += flop_checks(library, cell, name, sequential)
+    return paths + checks + widths
 
 
 def model(cell: str, source: Path, library: liberty.Group, library_name: str, timed: bool = True) -> str:

@@ -24,9 +24,9 @@ def load(name="DOM2"):
 def trace(search, boundary: float) -> dict:
     """A bisection as ngspice runs it, passing at or before the boundary."""
     found = {}
-    low, high = search.early, search.late
+    low, high = search.passing, search.failing
     for trial in range(search.trials):
-        offset = {0: search.early, 1: search.late}.get(trial, (low + high) / 2)
+        offset = {0: search.passing, 1: search.failing}.get(trial, (low + high) / 2)
         passes = offset <= boundary
         if trial > 1:
             low, high = (offset, high) if passes else (low, offset)
@@ -42,8 +42,8 @@ def fake(dut, delays=None) -> dict:
     for point in domino.plan(dut, TYPICAL):
         values = {}
         label = point.label
-        if point.search is not None:
-            values = trace(point.search, BOUNDARY)
+        if point.searches:
+            values = trace(point.searches[0], BOUNDARY)
         elif label.startswith("leak."):
             for name in point.figures:
                 values[name] = -1e-10
@@ -159,7 +159,7 @@ def test_idle_cycle_that_evaluates_fails():
 
 def search():
     dut = load()
-    return domino.setup_point(dut, VDD, domino.Roles(dut, "Y"), "Y", "A0").search
+    return domino.setup_point(dut, VDD, domino.Roles(dut, "Y"), "Y", "A0").searches[0]
 
 
 def test_bisection_that_never_fails_fails():
@@ -188,14 +188,14 @@ def test_bisection_just_past_the_threshold_fails_its_trial():
 def test_bisection_off_its_midpoint_fails():
     found = search()
     values = trace(found, BOUNDARY)
-    values["offset4"] += 0.2 * (found.late - found.early) / 4
+    values["offset4"] += 0.2 * (found.failing - found.passing) / 4
     with pytest.raises(MeasureError, match="trial 4 ran at"):
         domino.settle(values, found, "setup.Y.A0")
 
 
 def test_missing_trial_fails():
     found = search()
-    point = Point("setup.Y.A0", {}, search=found)
+    point = Point("setup.Y.A0", {}, searches=[found])
     lines = [f"kodyn: setup.Y.A0 {name} = {value}" for name, value in trace(found, BOUNDARY).items()
              if name != "least7"]
     with pytest.raises(MeasureError, match="no value for least7"):

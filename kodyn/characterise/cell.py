@@ -10,10 +10,11 @@ from kodyn.characterise.logic import Function, FunctionError
 from kodyn.lef import LefError, read_schematic
 
 ROOT = Path(__file__).resolve().parents[2]
-KINDS = ("combinational", "domino", "bias", "physical")
+KINDS = ("combinational", "domino", "flop", "bias", "physical")
 SUPPLIES = {"VDD": "primary_power", "VSS": "primary_ground"}
-KEYS = {"kind", "window_ns", "functions", "index", "clock", "bias", "fixture"}
-DOMINO_KEYS = {"clock", "bias", "fixture"}
+KEYS = {"kind", "window_ns", "functions", "index", "clock", "bias", "fixture", "bits"}
+DOMINO_KEYS = {"bias", "fixture"}
+FLOP_KEYS = {"bits"}
 
 
 class CellError(ValueError):
@@ -37,6 +38,9 @@ class Cell:
     bias: list[str] = field(default_factory=list)
     fixture: list[str] = field(default_factory=list)
     includes: list[Path] = field(default_factory=list)
+    # Flops: each data pin with its Q and QN, and the constraint grid's slews
+    bits: dict[str, tuple[str, str]] = field(default_factory=dict)
+    constraint_slews: list[float] = field(default_factory=list)
 
     @property
     def driven(self) -> list[str]:
@@ -122,6 +126,15 @@ def load(name: str, cells: Path = ROOT / "cells", extracted: Path = ROOT / "buil
     cell = Cell(name, kind, ports, inputs, outputs, netlist, lef_area(lef / f"{name}.lef", name))
     if kind != "domino" and DOMINO_KEYS & set(settings):
         raise CellError(f"{settings_path}: {', '.join(sorted(DOMINO_KEYS & set(settings)))} only suit a domino cell")
+    if kind not in ("domino", "flop") and "clock" in settings:
+        raise CellError(f"{settings_path}: clock only suits a domino cell or a flop")
+    if kind != "flop" and FLOP_KEYS & set(settings):
+        raise CellError(f"{settings_path}: {', '.join(sorted(FLOP_KEYS & set(settings)))} only suit a flop")
+    index = settings.get("index", {})
+    if not isinstance(index, dict):
+        raise CellError(f"{settings_path}: index must be a table")
+    if kind != "flop" and "constraint_ns" in index:
+        raise CellError(f"{settings_path}: index.constraint_ns only suits a flop")
     if kind == "physical":
         if signals:
             raise CellError(f"{name} is physical but has signal ports {[port.name for port in signals]}")
@@ -134,22 +147,12 @@ def load(name: str, cells: Path = ROOT / "cells", extracted: Path = ROOT / "buil
         return cell
     if kind == "domino":
         domino(cell, settings, settings_path, extracted)
+    if kind == "flop":
+        flop(cell, settings, settings_path)
 
     # Functions, indices and settle window
-    functions = settings.get("functions", {})
-    if set(functions) != set(outputs):
-        raise CellError(f"{settings_path}: functions for {sorted(functions)}, outputs are {sorted(outputs)}")
-    for output, text in functions.items():
-        if not isinstance(text, str):
-            raise CellError(f"{settings_path}: the function of {output} must be a string")
-        try:
-            cell.functions[output] = Function(text)
-        except FunctionError as error:
-            raise CellError(f"{settings_path}: {output}: {error}") from error
-        stray = [pin for pin in cell.functions[output].pins if pin not in cell.driven]
-        if stray:
-            raise CellError(f"{settings_path}: function of {output} names {stray}, which are no inputs")
-    index = settings.get("index", {})
+    if kind != "flop":
+        read_functions(cell, settings, settings_path)
     cell.slews = ascending(index.get("slew_ns"), "index.slew_ns", settings_path)
     cell.loads = ascending(index.get("load_pf"), "index.load_pf", settings_path)
     window = settings.get("window_ns")
@@ -157,6 +160,22 @@ def load(name: str, cells: Path = ROOT / "cells", extracted: Path = ROOT / "buil
         raise CellError(f"{settings_path}: window_ns must be a positive number")
     cell.window = float(window)
     return cell
+
+
+def read_functions(cell: Cell, settings: dict, path: Path):
+    functions = settings.get("functions", {})
+    if set(functions) != set(cell.outputs):
+        raise CellError(f"{path}: functions for {sorted(functions)}, outputs are {sorted(cell.outputs)}")
+    for output, text in functions.items():
+        if not isinstance(text, str):
+            raise CellError(f"{path}: the function of {output} must be a string")
+        try:
+            cell.functions[output] = Function(text)
+        except FunctionError as error:
+            raise CellError(f"{path}: {output}: {error}") from error
+        stray = [pin for pin in cell.functions[output].pins if pin not in cell.driven]
+        if stray:
+            raise CellError(f"{path}: function of {output} names {stray}, which are no inputs")
 
 
 def domino(cell: Cell, settings: dict, path: Path, extracted: Path):
@@ -190,3 +209,33 @@ def domino(cell: Cell, settings: dict, path: Path, extracted: Path):
     if undriven:
         raise CellError(f"{path}: the fixture does not reach bias pins {undriven}")
     cell.fixture = lines
+
+
+def flop(cell: Cell, settings: dict, path: Path):
+    """Clock, the bits with their outputs, and the constraint grid."""
+    clock = settings.get("clock")
+    if clock not in cell.inputs:
+        raise CellError(f"{path}: clock {clock!r} is not an input of {cell.name}")
+    cell.clock = clock
+    if "functions" in settings:
+        raise CellError(f"{path}: a flop takes bits, not functions")
+
+    # Every data pin once, every output once
+    bits = settings.get("bits")
+    if not isinstance(bits, dict) or not bits:
+        raise CellError(f"{path}: a flop needs a [bits] table, such as D0 = [\"Q0\", \"QN0\"]")
+    taken = []
+    for pin, outputs in bits.items():
+        if pin not in cell.inputs or pin == clock:
+            raise CellError(f"{path}: bit {pin} is not a data input of {cell.name}")
+        if not isinstance(outputs, list) or len(outputs) != 2 or any(output not in cell.outputs for output in outputs):
+            raise CellError(f"{path}: bit {pin} needs its Q and QN outputs, got {outputs!r}")
+        taken += outputs
+        cell.bits[pin] = (outputs[0], outputs[1])
+    if sorted(taken) != sorted(cell.outputs):
+        raise CellError(f"{path}: the bits name outputs {sorted(taken)}, the cell has {sorted(cell.outputs)}")
+    stray = [pin for pin in cell.inputs if pin != clock and pin not in bits]
+    if stray:
+        raise CellError(f"{path}: inputs {stray} belong to no bit")
+    cell.constraint_slews = ascending(settings["index"].get("constraint_ns") if isinstance(settings.get("index"), dict)
+                                      else None, "index.constraint_ns", path)

@@ -16,26 +16,41 @@ class MeasureError(RuntimeError):
 
 @dataclass
 class Search:
-    """A bisection, run inside ngspice, over the time offset of one input ramp.
+    """A bisection, run inside ngspice, over the time offset of one ramp.
 
-    Trial 0 runs at the early offset and must pass, trial 1 at the late offset and must fail, and each
-    later trial halves the bracket. A trial passes when its figure is at least the threshold.
+    Trial 0 runs at the passing offset and must pass, trial 1 at the failing offset and must fail, and each
+    later trial halves the bracket. A trial passes when its figure is at least the threshold. The ramp goes
+    from before to after and starts at start plus the offset, after the fixed points of lead. Searches that
+    share a point run in the same transients, each with its own bracket, so their names must differ.
     """
 
     pin: str
     start: float  # s, where the ramp starts at zero offset
     full: float  # s, the ramp's length
-    rising: bool
-    vdd: float
-    early: float  # s
-    late: float  # s
+    before: float  # V
+    after: float  # V
+    passing: float  # s
+    failing: float  # s
     steps: int
     figure: str
     threshold: float
+    name: str = ""
+    lead: list[tuple[float, float]] = field(default_factory=list)
+    # Values that a failed measure leaves, lines that compute the figure from the trial's measures, and
+    # further vectors that each trial echoes for the replay
+    defaults: list[str] = field(default_factory=list)
+    verdict: list[str] = field(default_factory=list)
+    extras: list[str] = field(default_factory=list)
 
     @property
     def trials(self) -> int:
         return self.steps + 2
+
+    def figures(self) -> list[str]:
+        """Every name that the trials echo."""
+        return [name for trial in range(self.trials)
+                for name in (f"{self.name}offset{trial}", f"{self.name}{self.figure}{trial}",
+                             *(f"{extra}{trial}" for extra in self.extras))]
 
 
 @dataclass
@@ -50,8 +65,10 @@ class Point:
     measures: list[str] = field(default_factory=list)
     figures: list[str] = field(default_factory=list)
     sweep: str = ""
-    search: Search | None = None
+    searches: list[Search] = field(default_factory=list)
     probe: bool = False
+    # Figures kept as ngspice variables for the points that follow
+    keep: list[str] = field(default_factory=list)
 
     @property
     def transient(self) -> bool:
@@ -117,33 +134,78 @@ def tran(point: Point) -> str:
 
 def search_lines(point: Point) -> list[str]:
     """Unrolled bisection trials; ngspice decides each step and the reader replays it."""
-    search = point.search
-    before, after = (0.0, search.vdd) if search.rising else (search.vdd, 0.0)
     lines = []
-    for trial in range(search.trials):
-        if trial == 0:
-            lines.append(f"let offset = {number(search.early)}")
-        elif trial == 1:
-            lines.append(f"let offset = {number(search.late)}")
-        else:
-            lines.append("let offset = ($low + $high) / 2")
-        lines += [
-            f"let ramp_start = {number(search.start)} + offset",
-            f"let ramp_end = ramp_start + {number(search.full)}",
-            f"alter @{source(search.pin)}[pwl] = [ 0 {number(before)} $&ramp_start {number(before)}"
-            f" $&ramp_end {number(after)} ]",
-            tran(point),
-            *(f"meas tran {measure}" for measure in point.measures),
-            f'echo "{PREFIX} {point.label} offset{trial} = $&offset"',
-            f'echo "{PREFIX} {point.label} {search.figure}{trial} = $&{search.figure}"',
-        ]
-        if trial == 1:
-            lines += [f'set low = "{number(search.early)}"', f'set high = "{number(search.late)}"']
-        elif trial > 1:
-            lines += [f"if {search.figure} >= {number(search.threshold)}", '  set low = "$&offset"', "else",
-                      '  set high = "$&offset"', "end"]
+    trials = {search.trials for search in point.searches}
+    if len(trials) != 1 or len({search.name for search in point.searches}) != len(point.searches):
+        raise MeasureError(f"{point.label}: searches that share a point need one count of trials and own names")
+    for trial in range(trials.pop()):
+        for search in point.searches:
+            name = search.name
+            lead = " ".join(f"{number(time)} {number(volts)}" for time, volts in search.lead) or f"0 {number(search.before)}"
+            if trial == 0:
+                lines.append(f"let {name}offset = {number(search.passing)}")
+            elif trial == 1:
+                lines.append(f"let {name}offset = {number(search.failing)}")
+            else:
+                lines.append(f"let {name}offset = (${name}low + ${name}high) / 2")
+            lines += [
+                f"let {name}ramp_start = {number(search.start)} + {name}offset",
+                f"let {name}ramp_end = {name}ramp_start + {number(search.full)}",
+                f"alter @{source(search.pin)}[pwl] = [ {lead} $&{name}ramp_start {number(search.before)}"
+                f" $&{name}ramp_end {number(search.after)} ]",
+            ]
+        lines.append(tran(point))
+        lines += [line for search in point.searches for line in search.defaults]
+        lines += [f"meas tran {measure}" for measure in point.measures]
+        for search in point.searches:
+            name = search.name
+            figure = f"{name}{search.figure}"
+            lines += search.verdict
+            lines += [f'echo "{PREFIX} {point.label} {item}{trial} = $&{item}"'
+                      for item in (f"{name}offset", figure, *search.extras)]
+            if trial == 1:
+                lines += [f'set {name}low = "{number(search.passing)}"', f'set {name}high = "{number(search.failing)}"']
+            elif trial > 1:
+                lines += [f"if {figure} >= {number(search.threshold)}", f'  set {name}low = "$&{name}offset"',
+                          "else", f'  set {name}high = "$&{name}offset"', "end"]
         lines.append("destroy all")
     return lines
+
+
+def replay(values: dict, search: Search, label: str, passes) -> float:
+    """Replay a bisection that ngspice ran and return the last passing offset in s.
+
+    passes(trial) is the reader's own verdict on a trial; a trace whose end trials do not bracket, whose
+    trials are off their midpoints, or whose figure disagrees with the verdict stops the run.
+    """
+    name = search.name
+    offsets = [values[f"{name}offset{trial}"] for trial in range(search.trials)]
+    verdicts = [passes(trial) for trial in range(search.trials)]
+    for trial, verdict in enumerate(verdicts):
+        decided = values[f"{name}{search.figure}{trial}"] >= search.threshold
+        if decided != verdict:
+            raise MeasureError(f"{label}: ngspice decided trial {trial} as {'a pass' if decided else 'a failure'},"
+                               f" the reader as {'a pass' if verdict else 'a failure'}")
+    span = abs(search.failing - search.passing)
+    for offset, wanted in ((offsets[0], search.passing), (offsets[1], search.failing)):
+        if abs(offset - wanted) > 1e-3 * span:
+            raise MeasureError(f"{label}: an end trial ran at {offset:.4g} s, not at {wanted:.4g} s")
+    if not verdicts[0]:
+        raise MeasureError(f"{label}: fails even at the passing end {search.passing * 1e9:g} ns, "
+                           "so no passing point was found")
+    if verdicts[1]:
+        raise MeasureError(f"{label}: still passes at the failing end {search.failing * 1e9:g} ns, "
+                           "so the bisection found no failing point")
+    low, high = search.passing, search.failing
+    for trial in range(2, search.trials):
+        wanted = (low + high) / 2
+        if abs(offsets[trial] - wanted) > 0.05 * abs(high - low):
+            raise MeasureError(f"{label}: trial {trial} ran at {offsets[trial]:.6g} s, not at the midpoint {wanted:.6g} s")
+        if verdicts[trial]:
+            low = offsets[trial]
+        else:
+            high = offsets[trial]
+    return low
 
 
 def deck(cell: Cell, corner: Corner, points: list[Point], pdk_root=None) -> str:
@@ -182,7 +244,7 @@ def deck(cell: Cell, corner: Corner, points: list[Point], pdk_root=None) -> str:
             lines.append(f"alter @{source(pin)}[pwl] = [ {pairs} ]")
         for pin, farads in point.loads.items():
             lines.append(f"alter {load_name(pin)} = {number(farads)}")
-        if point.search is not None:
+        if point.searches:
             lines += search_lines(point)
         else:
             if point.transient:
@@ -194,6 +256,7 @@ def deck(cell: Cell, corner: Corner, points: list[Point], pdk_root=None) -> str:
             else:
                 lines.append("op")
             lines += [f'echo "{PREFIX} {point.label} {name} = $&{name}"' for name in point.figures]
+            lines += [f'set {name} = "$&{name}"' for name in point.keep]
             lines.append("destroy all")
         lines.append(f'echo "{PREFIX} {point.label} done"')
     lines += ["quit", ".endc", ".end"]
@@ -219,9 +282,8 @@ def read_figures(text: str, points: list[Point]) -> dict[str, dict[str, float]]:
             raise MeasureError(f"{label}: {name} has no value ({value.strip() or 'measure failed'})") from None
     for point in points:
         wanted = list(point.figures)
-        if point.search is not None:
-            wanted += [f"{name}{trial}" for trial in range(point.search.trials)
-                       for name in ("offset", point.search.figure)]
+        for search in point.searches:
+            wanted += search.figures()
         missing = [name for name in wanted if name not in found.get(point.label, {})]
         if missing:
             raise MeasureError(f"{point.label}: no value for {', '.join(missing)}")

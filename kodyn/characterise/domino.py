@@ -4,7 +4,7 @@ from kodyn.characterise.cell import Cell
 from kodyn.characterise.combinational import (FIGURES, NS, PF, START_NS, TAIL_NS, Edge,
                                               check_level, edge_energy, edges, level, measures, ramp, slowest)
 from kodyn.characterise.corners import Corner
-from kodyn.characterise.deck import MeasureError, Point, Search, number, probe_pin, source
+from kodyn.characterise.deck import MeasureError, Point, Search, number, probe_pin, replay, source
 from kodyn.characterise.logic import condition, states
 from kodyn.characterise.model import Arc, Constraint, InputPin, Leakage, Result
 
@@ -192,7 +192,8 @@ def setup_search(cell: Cell, vdd: float, roles: Roles, pin: str) -> Search:
     """The bisection of one input, whose zero offset puts its 50% point on the clock's."""
     full = ramp(middle(cell.slews))
     clock_start = START_NS * NS + full - EARLY_NS * NS
-    return Search(pin, clock_start, full, roles.rest, vdd, EARLY_NS * NS, cell.window * NS, SEARCH_STEPS, "least",
+    before, after = volts(not roles.rest, vdd), volts(roles.rest, vdd)
+    return Search(pin, clock_start, full, before, after, EARLY_NS * NS, cell.window * NS, SEARCH_STEPS, "least",
                   (1 - RAIL_SHARE) * vdd)
 
 
@@ -203,34 +204,14 @@ def setup_point(cell: Cell, vdd: float, roles: Roles, output: str, pin: str) -> 
     waveforms = {name: level(value, vdd) for name, value in roles.state([]).items()}
     waveforms[cell.clock] = [(0.0, 0.0), (clock_start, 0.0), (clock_start + search.full, vdd)]
     point = Point(setup_label(output, pin), waveforms, {output: cell.loads[0] * PF}, stop=stop, step=SEARCH_STEP,
-                  search=search)
+                  searches=[search])
     point.measures = [f"least min v({output.lower()}) from={number(clock_start)} to={number(stop)}"]
     return point
 
 
 def settle(values: dict, search: Search, label: str) -> float:
     """Replay the bisection that ngspice ran; the latest passing offset in s."""
-    trace = [(values[f"offset{trial}"], values[f"{search.figure}{trial}"]) for trial in range(search.trials)]
-    (early, early_figure), (late, late_figure) = trace[:2]
-    for offset, wanted in ((early, search.early), (late, search.late)):
-        if abs(offset - wanted) > 1e-3 * (search.late - search.early):
-            raise MeasureError(f"{label}: an end trial ran at {offset:.4g} s, not at {wanted:.4g} s")
-    if early_figure < search.threshold:
-        raise MeasureError(f"{label}: fails even at the early offset {search.early / NS:g} ns "
-                           f"({search.figure} {early_figure:.3f} V), so no passing point was found")
-    if late_figure >= search.threshold:
-        raise MeasureError(f"{label}: still passes at the late offset {search.late / NS:g} ns "
-                           f"({search.figure} {late_figure:.3f} V), so the bisection found no failing point")
-    low, high = search.early, search.late
-    for trial, (offset, figure) in enumerate(trace[2:], start=2):
-        wanted = (low + high) / 2
-        if abs(offset - wanted) > 0.05 * (high - low):
-            raise MeasureError(f"{label}: trial {trial} ran at {offset:.6g} s, not at the midpoint {wanted:.6g} s")
-        if figure >= search.threshold:
-            low = offset
-        else:
-            high = offset
-    return low
+    return replay(values, search, label, lambda trial: values[f"{search.figure}{trial}"] >= search.threshold)
 
 
 # Leakage

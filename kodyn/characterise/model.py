@@ -25,12 +25,28 @@ class Leakage:
 
 @dataclass
 class Constraint:
-    """A check of this pin against a related clock, taken at one point, in ns."""
+    """A check of this pin against a related clock in ns, at one point or as a table.
+
+    A table runs over this pin's slew (rows) and the related pin's slew (columns).
+    """
 
     related: str
     timing_type: str
     table: str
-    value: float
+    value: float = 0.0
+    slews: list[float] = field(default_factory=list)
+    related_slews: list[float] = field(default_factory=list)
+    values: list[list[float]] = field(default_factory=list)
+
+
+@dataclass
+class Flop:
+    """A state variable and its inverse, loaded from next_state on the rising edge of clocked_on."""
+
+    state: str
+    inverse: str
+    clocked_on: str
+    next_state: str
 
 
 @dataclass
@@ -40,6 +56,7 @@ class InputPin:
     fall_capacitance: float  # pF
     max_transition: float  # ns
     clock: bool = False
+    data: bool = False
     constraints: list[Constraint] = field(default_factory=list)
     # Energy of an edge that moves no output, per input slew, in J
     slews: list[float] = field(default_factory=list)
@@ -57,6 +74,7 @@ class Result:
     outputs: dict[str, str] = field(default_factory=dict)
     max_capacitance: dict[str, float] = field(default_factory=dict)
     arcs: list[Arc] = field(default_factory=list)
+    flops: list[Flop] = field(default_factory=list)
     leakage: list[Leakage] = field(default_factory=list)
 
     @property

@@ -8,14 +8,13 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from kodyn.characterise import bias, combinational, domino, physical
+from kodyn.characterise import bias, combinational, domino, flop, physical
 from kodyn.characterise.cell import Cell
 from kodyn.characterise.corners import Corner, spiceinit
 from kodyn.characterise.deck import PREFIX, PROBE, MeasureError, Point, deck, probe_deck, read_figures
 from kodyn.characterise.model import Result
 
-# Flop planners join this table with their cells
-PLANNERS = {"combinational": combinational, "domino": domino, "bias": bias, "physical": physical}
+PLANNERS = {"combinational": combinational, "domino": domino, "flop": flop, "bias": bias, "physical": physical}
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|Unable to open|could not find a valid modelname")

@@ -1,6 +1,6 @@
 # A clock on a combinational cell
 cell = "DOM2"
-expect = "clock only suit a domino cell"
+expect = "clock only suits a domino cell or a flop"
 settings = """
 kind = "combinational"
 clock = "CLK"
