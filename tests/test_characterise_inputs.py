@@ -61,6 +61,14 @@ def test_domino_cell():
     assert found.includes == [EXTRACTED / "REF2.spice"]
 
 
+def test_flop_cell():
+    found = load("DFF2")
+    assert found.kind == "flop" and found.clock == "CLK"
+    assert found.bits == {"D0": ("Q0", "QN0"), "D1": ("Q1", "QN1")}
+    assert found.constraint_slews == [0.02, 0.15, 0.6]
+    assert found.functions == {}
+
+
 def test_bias_cell():
     found = load("REF2")
     assert found.kind == "bias"
@@ -114,6 +122,19 @@ SETTINGS = [
     "combinational_clock",
     "bias_inputs",
     "bias_window",
+    "combinational_bits",
+    "combinational_constraint",
+    "flop_good",
+    "flop_bits_missing",
+    "flop_bits_clock",
+    "flop_bits_one_output",
+    "flop_bits_output_twice",
+    "flop_bits_input_left",
+    "flop_clock_missing",
+    "flop_constraint_missing",
+    "flop_constraint_falling",
+    "flop_functions",
+    "flop_window_missing",
 ]
 
 

@@ -232,10 +232,10 @@ def flop(cell: Cell, settings: dict, path: Path):
             raise CellError(f"{path}: bit {pin} needs its Q and QN outputs, got {outputs!r}")
         taken += outputs
         cell.bits[pin] = (outputs[0], outputs[1])
-    if sorted(taken) != sorted(cell.outputs):
-        raise CellError(f"{path}: the bits name outputs {sorted(taken)}, the cell has {sorted(cell.outputs)}")
     stray = [pin for pin in cell.inputs if pin != clock and pin not in bits]
     if stray:
         raise CellError(f"{path}: inputs {stray} belong to no bit")
+    if sorted(taken) != sorted(cell.outputs):
+        raise CellError(f"{path}: the bits name outputs {sorted(taken)}, the cell has {sorted(cell.outputs)}")
     cell.constraint_slews = ascending(settings["index"].get("constraint_ns") if isinstance(settings.get("index"), dict)
                                       else None, "index.constraint_ns", path)

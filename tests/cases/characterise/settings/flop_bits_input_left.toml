@@ -1,0 +1,16 @@
+# A flop with garbled bits: bits_input_left
+cell = "DFF2"
+expect = 'inputs \[.D1.\] belong to no bit'
+settings = """
+kind = "flop"
+window_ns = 2.0
+clock = "CLK"
+
+[bits]
+D0 = ["Q0", "QN0"]
+
+[index]
+slew_ns = [0.02, 0.15, 1.0]
+load_pf = [0.001, 0.03, 0.3]
+constraint_ns = [0.02, 0.15, 0.6]
+"""

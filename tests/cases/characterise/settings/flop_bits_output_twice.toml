@@ -1,0 +1,17 @@
+# A flop with garbled bits: bits_output_twice
+cell = "DFF2"
+expect = 'the bits name outputs'
+settings = """
+kind = "flop"
+window_ns = 2.0
+clock = "CLK"
+
+[bits]
+D0 = ["Q0", "QN0"]
+D1 = ["Q0", "QN1"]
+
+[index]
+slew_ns = [0.02, 0.15, 1.0]
+load_pf = [0.001, 0.03, 0.3]
+constraint_ns = [0.02, 0.15, 0.6]
+"""

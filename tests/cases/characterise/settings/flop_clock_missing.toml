@@ -1,0 +1,16 @@
+# A flop with no clock
+cell = "DFF2"
+expect = 'clock None is not an input of DFF2'
+settings = """
+kind = "flop"
+window_ns = 2.0
+
+[bits]
+D0 = ["Q0", "QN0"]
+D1 = ["Q1", "QN1"]
+
+[index]
+slew_ns = [0.02, 0.15, 1.0]
+load_pf = [0.001, 0.03, 0.3]
+constraint_ns = [0.02, 0.15, 0.6]
+"""

@@ -1,0 +1,17 @@
+# A flop whose constraint grid falls
+cell = "DFF2"
+expect = 'index.constraint_ns must be positive and rising'
+settings = """
+kind = "flop"
+window_ns = 2.0
+clock = "CLK"
+
+[bits]
+D0 = ["Q0", "QN0"]
+D1 = ["Q1", "QN1"]
+
+[index]
+slew_ns = [0.02, 0.15, 1.0]
+load_pf = [0.001, 0.03, 0.3]
+constraint_ns = [0.6, 0.15, 0.02]
+"""

@@ -1,0 +1,16 @@
+# A flop with no constraint grid
+cell = "DFF2"
+expect = 'index.constraint_ns needs a list'
+settings = """
+kind = "flop"
+window_ns = 2.0
+clock = "CLK"
+
+[bits]
+D0 = ["Q0", "QN0"]
+D1 = ["Q1", "QN1"]
+
+[index]
+slew_ns = [0.02, 0.15, 1.0]
+load_pf = [0.001, 0.03, 0.3]
+"""

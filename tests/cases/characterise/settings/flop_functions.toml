@@ -1,0 +1,20 @@
+# A flop given functions
+cell = "DFF2"
+expect = 'a flop takes bits, not functions'
+settings = """
+kind = "flop"
+window_ns = 2.0
+clock = "CLK"
+
+[bits]
+D0 = ["Q0", "QN0"]
+D1 = ["Q1", "QN1"]
+
+[functions]
+Q0 = "D0"
+
+[index]
+slew_ns = [0.02, 0.15, 1.0]
+load_pf = [0.001, 0.03, 0.3]
+constraint_ns = [0.02, 0.15, 0.6]
+"""

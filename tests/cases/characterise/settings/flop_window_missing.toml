@@ -1,0 +1,16 @@
+# A flop with no settle window
+cell = "DFF2"
+expect = 'window_ns must be a positive number'
+settings = """
+kind = "flop"
+clock = "CLK"
+
+[bits]
+D0 = ["Q0", "QN0"]
+D1 = ["Q1", "QN1"]
+
+[index]
+slew_ns = [0.02, 0.15, 1.0]
+load_pf = [0.001, 0.03, 0.3]
+constraint_ns = [0.02, 0.15, 0.6]
+"""
