@@ -22,12 +22,14 @@ Each cell folder holds `NAME.toml` beside the schematic and the layout source. P
 
 | Key | Meaning |
 |---|---|
-| `kind` | `combinational`, `domino`, `bias` (outputs with no function, such as CCDREF) or `physical` (no signal pins) |
+| `kind` | `combinational`, `domino`, `flop`, `bias` (outputs with no function, such as CCDREF) or `physical` (no signal pins) |
 | `window_ns` | time after each input edge in which the output must settle within 10% of its rail |
 | `functions` | the Liberty function of each output, such as `Y = "!A"` |
 | `index.slew_ns` | input slews of the tables (20% to 80%), rising |
 | `index.load_pf` | output loads of the tables, rising |
-| `clock` | domino only: the clock pin, high in evaluate |
+| `clock` | domino: the clock pin, high in evaluate; flop: the clock pin, captured on its rising edge |
+| `bits` | flop only: each data pin with its Q and QN, such as `D0 = ["Q0", "QN0"]` |
+| `index.constraint_ns` | flop only: data and clock slews of the setup and hold tables |
 | `bias` | domino only: input pins that the fixture drives and no function reads, such as VREF |
 | `fixture` | domino only: SPICE lines around the cell with nets named by its ports, exactly as in the cell's `fixture` in signoff/kodyn.toml |
 
@@ -86,7 +88,22 @@ Note that the evaluate phase length matters. A leg that conducts after CLK rises
 
 ## Flops
 
-Flops will join as a planner of their own, with CLK to Q and QN, setup and hold of each D by bisection with a fixed count of steps in `.control`, and the minimum pulse width of CLK high and low.
+A flop takes `clock`, `bits` and `index.constraint_ns` in place of `functions`. It has no reset, so every point first clocks in the state opposite to the one it measures. The Liberty holds one `ff` group per bit, with Q reading the state and QN its inverse.
+
+| Figure | How it is measured |
+|---|---|
+| CLK to Q and QN, both edges | one transient per bit and table point, in which edge A clocks in 0, edge B captures 1 and edge C captures 0, with the table load on Q and QN of the bit and the smallest load on the other outputs |
+| Internal energy | energy from VDD over the window of edge B or C, less the settled leakage and the C·VDD² of the output that rises; Q and QN of a bit switch in the same event, so both arcs carry its energy |
+| Setup and hold | by bisection with 10 steps, on the grid of data slew by clock slew, with the smallest load |
+| Minimum pulse width | by bisection with 10 steps, at the smallest constraint slew, with every bit capturing |
+| Pin capacitance and hidden energy | CLK from a clock cycle with every D equal to its Q, each D from its edges while CLK is high, per slew; capacitance at the middle slew |
+| Leakage | every state of CLK, each D and each stored Q, reached by clocking in the state and holding the inputs for 50 us |
+
+A setup or hold point is where clock to Q has grown by 10% over its value with the data edge far from the clock edge. That reference is taken in the same deck at the same slews, with the data edge more than 1 ns ahead of the clock. A trial passes when Q and QN of the bit reach the captured level, cross their midpoint only once, and switch within 1.1 times their reference delays. Setup is the latest data edge before CLK that passes, and hold is the earliest return of D after CLK that still passes, both between 50% points. Either can be negative, and is written with its sign. Setup takes its name from the data edge before the clock, and hold from the edge of the return, so the hold of a captured 1 is the `fall_constraint`. A pulse width passes by the same rule, with the delay taken from the clock edge that captures.
+
+ngspice runs each bisection inside `.control`, and the reference delays pass to the searches as variables. A measure that fails leaves a value that fails the trial. Every bit searches in the same transients with its own bracket, and neighbouring bits capture opposite levels, so one transient serves both data edges. The characteriser reads every trial back, judges it again by the same rule and replays the bisection. A trial that ngspice judged differently, a trial off its midpoint, and a search whose ends do not bracket a change each stop the run.
+
+The internal nodes of the stacked feedback devices settle through leakage alone, over microseconds. In a trial of this release on the DFF2 schematic at typ, the supply current still fell by 3.6% between 0.5 us and 1 us of hold. Each leakage state is therefore held for 50 us and read at 25 us and 50 us, and the run stops when the two readings differ by more than 2%.
 
 ## Tests
 
