@@ -4,6 +4,7 @@ import math
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -173,3 +174,26 @@ def test_non_unate_cell_stops_the_run(tmp_path):
                            tmp_path / "XOR.spice", 1.0, {"Y": Function("A ^ B")}, [0.05, 0.2], [0.01, 0.1], 1.0)
     with pytest.raises(CharacteriseError, match="not unate"):
         prepare(described, corners.pick([TYPICAL])[0], tmp_path / "work")
+
+
+# Command line with the test-case folders
+
+def command(tmp_path: Path, cells: Path) -> subprocess.CompletedProcess:
+    arguments = [sys.executable, "-m", "kodyn.characterise", "RC", "--corners", TYPICAL, "--jobs", "1",
+                 "--cells", str(cells), "--extracted", str(RC_CASES / "extracted"), "--lef", str(RC_CASES / "lef"),
+                 "--output", str(tmp_path / "lib"), "--work", str(tmp_path / "work")]
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run(arguments, cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def test_command_reads_the_given_folders(tmp_path):
+    done = command(tmp_path, RC_CASES / "cells")
+    assert done.returncode == 0, done.stderr
+    assert "cell (RC)" in (tmp_path / "lib" / f"kodyn_{TYPICAL}.lib").read_text()
+
+
+def test_command_with_a_folder_that_lacks_the_cell_fails(tmp_path):
+    (tmp_path / "empty").mkdir()
+    done = command(tmp_path, tmp_path / "empty")
+    assert done.returncode == 1
+    assert "RC" in done.stderr

@@ -16,17 +16,20 @@ ROOT = Path(__file__).resolve().parents[2]
 
 def main() -> int:
     parser = argparse.ArgumentParser(prog="python -m kodyn.characterise", description=__doc__)
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("names", nargs="+", metavar="cell")
     parser.add_argument("--corners", nargs="+", default=list(corners.LIBERTY))
     parser.add_argument("--output", type=Path, default=ROOT / "build" / "lib")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "characterise")
     parser.add_argument("--jobs", type=int, default=None, help="workers (default: one per core)")
+    parser.add_argument("--cells", type=Path, default=ROOT / "cells", help="folder of the cell settings")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted", help="folder of the netlists")
+    parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef", help="folder of the LEF views")
     arguments = parser.parse_args()
 
     start = time.monotonic()
     try:
         chosen = corners.pick(arguments.corners)
-        described = [cells.load(name) for name in arguments.cells]
+        described = [cells.load(name, arguments.cells, arguments.extracted, arguments.lef) for name in arguments.names]
         jobs = [prepare(cell, corner, arguments.work) for corner in chosen for cell in described]
         print(f"characterise: {len(jobs)} jobs, {sum(len(job.points) for job in jobs)} points", flush=True)
         results = run_all(jobs, arguments.jobs, report=lambda text: print(text, flush=True))
