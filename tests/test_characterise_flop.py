@@ -6,7 +6,7 @@ from conftest import CASES
 from kodyn import verilog
 from kodyn.characterise import cell, flop, liberty
 from kodyn.characterise.corners import Corner
-from kodyn.characterise.deck import MeasureError
+from kodyn.characterise.deck import MeasureError, deck, moment
 from kodyn.characterise.model import Arc, Constraint, Flop, InputPin, Leakage, Result
 
 FOLDER = CASES / "characterise"
@@ -58,8 +58,8 @@ def settle(found, values):
 
 # Setup: growth rises as the data edge comes later; hold: as the return comes earlier
 
-SETUP_EDGE = -60e-12
-HOLD_EDGE = 20e-12
+SETUP_EDGE = -61e-12
+HOLD_EDGE = 21e-12
 
 
 def setup_growth(offset):
@@ -145,10 +145,11 @@ def test_plan_holds_every_point_once():
     dut = load()
     labels = [point.label for point in flop.plan(dut, TYPICAL)]
     assert len(labels) == len(set(labels))
-    assert sum(label.startswith("arc.") for label in labels) == 2 * 5 * 5
+    assert sum(label.startswith("arc.") for label in labels) == 5
+    assert sum(label.startswith("idle.") for label in labels) == 5
     assert sum(label.startswith(("setup.", "hold.")) for label in labels) == 2 * 2 * 9
     assert sum(label.startswith("reference.") for label in labels) == 2 * 9
-    assert sum(label.startswith("leak.") for label in labels) == 32
+    assert sum(label.startswith("leak.") for label in labels) == 4
     assert labels.index("pulse.high") > labels.index("reference.rise.0.0")
 
     # Each search reads the reference planned just before it
@@ -269,3 +270,70 @@ def test_flop_liberty_with_a_missing_table_fails(start, message):
     text = without(text, begin)
     with pytest.raises(verilog.VerilogError, match=message):
         verilog.specify(liberty.parse(text), "FF1")
+
+
+# Leakage and arc energy on made-up figures
+
+def leakage_figures(drift: float = 0.0, level: bool = True) -> dict:
+    """Figures of every leakage transient: 1 nA from VDD in every state, with the end reading moved by drift."""
+    dut = load()
+    states = flop.leakage_states(dut)
+    figures = {}
+    for group, members in enumerate(flop.leakage_groups(dut)):
+        values = figures.setdefault(flop.leakage_label(group), {})
+        for index, number_ in enumerate(members):
+            state = states[number_]
+            for pin in ("VDD", *dut.driven):
+                values[f"i_{pin.lower()}_middle{index}"] = -1e-9 if pin == "VDD" else 0.0
+                values[f"i_{pin.lower()}_end{index}"] = -1e-9 * (1 + drift) if pin == "VDD" else 0.0
+            for pin, (q, qn) in dut.bits.items():
+                values[f"v_{q.lower()}{index}"] = VDD if state[q] == level else 0.0
+                values[f"v_{qn.lower()}{index}"] = 0.0 if state[q] == level else VDD
+    return figures
+
+
+def test_leakage_of_every_state():
+    found = flop.leakage(load(), VDD, leakage_figures())
+    assert len(found) == 32
+    assert all(item.power == pytest.approx(1.2e-9) for item in found)
+    assert found[5].when == flop.condition(flop.leakage_states(load())[5])
+
+
+@pytest.mark.parametrize("drift, fails", [(0.019, False), (0.021, True)])
+def test_leakage_that_has_not_settled_fails(drift, fails):
+    figures = leakage_figures(drift)
+    if fails:
+        with pytest.raises(MeasureError, match="has not settled"):
+            flop.leakage(load(), VDD, figures)
+    else:
+        flop.leakage(load(), VDD, figures)
+
+
+def test_leakage_with_a_lost_bit_fails():
+    with pytest.raises(MeasureError, match="expected"):
+        flop.leakage(load(), VDD, leakage_figures(level=False))
+
+
+def test_arc_energy_gives_each_bit_the_idle_clock_whole():
+    dut = load()
+    capture = flop.arc_captures(dut)[0][0]
+    span = capture.end - capture.start
+    values = {"charge1": -50e-15, "settled1": -1e-9}
+    total = -VDD * (-50e-15 + 1e-9 * span) - 2 * 0.01e-12 * VDD * VDD
+    idle = 8e-15
+    assert flop.arc_energy(dut, values, capture, VDD, 0.01, idle) == pytest.approx(idle + (total - idle) / 2)
+
+
+def test_search_points_run_at_their_own_tolerance():
+    dut = load()
+    points = [point for point in flop.plan(dut, TYPICAL)
+              if point.label in ("arc.0", "reference.rise.0.0", "setup.rise.0.0", "idle.0")]
+    text = deck(dut, TYPICAL, points)
+    options = [line for line in text.splitlines() if line.startswith("option reltol")]
+    assert options == [f"option reltol={flop.SEARCH_RELTOL:g}", "option reltol=0.0001"]
+    assert text.index(options[0]) < text.index("reference.rise.0.0") < text.index(options[1]) < text.index("idle.0")
+
+
+@pytest.mark.parametrize("time, text", [(2.56666666e-9, "2.56667e-09"), (3.5000325e-4, "0.00035000325")])
+def test_long_hold_times_keep_their_picoseconds(time, text):
+    assert moment(time) == text

@@ -7,6 +7,7 @@ from kodyn.characterise.cell import Cell
 from kodyn.characterise.corners import Corner, model_cards
 
 PREFIX = "kodyn:"
+RELTOL = 1e-4
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17"
 
 
@@ -69,6 +70,7 @@ class Point:
     probe: bool = False
     # Figures kept as ngspice variables for the points that follow
     keep: list[str] = field(default_factory=list)
+    reltol: float = RELTOL
 
     @property
     def transient(self) -> bool:
@@ -85,6 +87,12 @@ def load_name(pin: str) -> str:
 
 def number(value: float) -> str:
     return f"{value:.6g}"
+
+
+def moment(value: float) -> str:
+    """A time in s, with more digits where six would move it by 1 ps or more, as in a hold of microseconds."""
+    text = number(value)
+    return text if abs(float(text) - value) < 1e-12 else f"{value:.12g}"
 
 
 # The fixture gets its own supply, so its current stays out of the cell's leakage and energy
@@ -141,7 +149,7 @@ def search_lines(point: Point) -> list[str]:
     for trial in range(trials.pop()):
         for search in point.searches:
             name = search.name
-            lead = " ".join(f"{number(time)} {number(volts)}" for time, volts in search.lead) or f"0 {number(search.before)}"
+            lead = " ".join(f"{moment(time)} {number(volts)}" for time, volts in search.lead) or f"0 {number(search.before)}"
             if trial == 0:
                 lines.append(f"let {name}offset = {number(search.passing)}")
             elif trial == 1:
@@ -228,6 +236,7 @@ def deck(cell: Cell, corner: Corner, points: list[Point], pdk_root=None) -> str:
         lines.append(f"v_fixture {FIXTURE_SUPPLY} 0 {number(corner.vdd)}")
     lines += [f".option {OPTIONS}", ".control"]
     probing = False
+    reltol = RELTOL
     for point in points:
         if probing and not point.probe:
             raise MeasureError(f"{point.label} follows the bias points, but the main circuit is gone by then")
@@ -240,10 +249,13 @@ def deck(cell: Cell, corner: Corner, points: list[Point], pdk_root=None) -> str:
         waveforms = {pin: [(0.0, 0.0), (1.0, 0.0)] for pin in held if pin not in point.waveforms}
         waveforms.update(point.waveforms)
         for pin, waveform in waveforms.items():
-            pairs = " ".join(f"{number(time)} {number(volts)}" for time, volts in waveform)
+            pairs = " ".join(f"{moment(time)} {number(volts)}" for time, volts in waveform)
             lines.append(f"alter @{source(pin)}[pwl] = [ {pairs} ]")
         for pin, farads in point.loads.items():
             lines.append(f"alter {load_name(pin)} = {number(farads)}")
+        if point.reltol != reltol:
+            lines.append(f"option reltol={number(point.reltol)}")
+            reltol = point.reltol
         if point.searches:
             lines += search_lines(point)
         else:

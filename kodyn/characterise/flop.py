@@ -5,30 +5,45 @@ from dataclasses import dataclass
 from kodyn.characterise.cell import Cell
 from kodyn.characterise.combinational import DELAY, NS, PF, SLEW_HIGH, SLEW_LOW, START_NS, TAIL_NS, ramp
 from kodyn.characterise.corners import Corner
-from kodyn.characterise.deck import MeasureError, Point, Search, number, replay, source
+from kodyn.characterise.deck import MeasureError, Point, Search, moment, number, replay, source
 from kodyn.characterise.logic import condition, states
 from kodyn.characterise.model import Arc, Constraint, Flop, InputPin, Leakage, Result
 
-# Largest time step of the arcs, and of the constraint trials, whose delays are only compared with a
-# reference taken at the same step
-STEP = 5e-12
-SEARCH_STEP = 20e-12
+# Largest time step of the arcs and of the idle edges, which agree with 1.7 ps steps to 0.5 ps of delay
+# and slew
+STEP = 20e-12
 
-# Phases of the constraint trials, which drive the smallest load
-CONSTRAINT_WINDOW_NS = 1.0
+# Constraint trials and their references run at a looser relative tolerance, since a trial's delays are only
+# compared with a reference taken at the same step and tolerance
+SEARCH_STEP = 20e-12
+SEARCH_RELTOL = 1e-3
+
+# Phases: edge A clocks in with the fastest slew and a short high phase, and the data of the next capture
+# moves with the clock's fall
+HIGH_NS = 0.4
+LEAD_NS = 0.5
+CONSTRAINT_WINDOW_NS = 0.6
 
 # A constraint trial passes when Q and QN of the bit reach the captured level, cross their midpoint once,
 # and switch within GROWTH times their delay with the data edge far from the clock edge
 GROWTH = 1.1
 RAIL_SHARE = 0.1
-SEARCH_STEPS = 10
 
-# Search windows, in ns beyond the data ramp; the reference data edge ends LEAD_NS before the clock
-SETUP_PASS_NS = 0.5
-SETUP_FAIL_NS = 0.3
-HOLD_PASS_NS = 0.5
-HOLD_FAIL_NS = 0.3
-LEAD_NS = 1.0
+# Search windows, offsets of the data's midpoint after the clock's in ns; 8 steps over 512 ps resolve 2 ps.
+# Both windows move by a fifth of the data ramp less the clock ramp, since on the DFF2 schematic at typ and
+# slow, setup grows and hold shrinks by about that much with a slower data edge or a faster clock edge; what
+# is left lies between 30 ps and 215 ps for setup and between -70 ps and 60 ps for hold
+SEARCH_STEPS = 8
+SETUP_PASS_NS = -0.362
+SETUP_FAIL_NS = 0.15
+HOLD_PASS_NS = 0.262
+HOLD_FAIL_NS = -0.25
+SHIFT_SHARE = 0.2
+
+# Pulse windows in ns; 8 steps over 512 ps resolve 2 ps
+PULSE_STEPS = 8
+PULSE_PASS_NS = 0.55
+PULSE_FAIL_NS = 0.038
 
 # A measure that fails leaves these values, which fail the trial
 NEVER = 1.0
@@ -36,7 +51,7 @@ NOWHERE = -1.0
 
 # Leakage is read after a long hold, twice, and the two readings must agree
 HOLD_NS = 50000.0
-HOLD_STEP = 200e-9
+HOLD_STEP = 2e-6
 SETTLED_SHARE = 0.02
 SETTLED_FLOOR = 1e-12
 
@@ -49,22 +64,20 @@ def middle(values: list[float]) -> float:
     return values[len(values) // 2]
 
 
-def flat(value: float) -> list[tuple[float, float]]:
-    return [(0.0, value), (1.0, value)]
-
-
 @dataclass
 class Cycle:
-    """Clock edges of a capture: edge A clocks in the opposite state, edge B captures, edge C captures back."""
+    """Clock edges of a constraint trial: edge A clocks in the opposite state and edge B captures.
+
+    Edge A uses the fast ramp and a short high phase, and the data far ahead of edge B moves with its fall.
+    """
 
     clock_full: float
     data_full: float
+    fast: float
     window: float
     a: float
     a_fall: float
     b: float
-    b_fall: float
-    c: float
 
     @property
     def b_middle(self) -> float:
@@ -74,33 +87,24 @@ class Cycle:
     def b_end(self) -> float:
         return self.b + self.clock_full + self.window
 
-    @property
-    def c_end(self) -> float:
-        return self.c + self.clock_full + self.window
-
-    def clock(self, vdd: float, edges: int = 3) -> list[tuple[float, float]]:
-        full = self.clock_full
-        points = [(0.0, 0.0), (self.a, 0.0), (self.a + full, vdd), (self.a_fall, vdd), (self.a_fall + full, 0.0),
-                  (self.b, 0.0), (self.b + full, vdd)]
-        if edges == 3:
-            points += [(self.b_fall, vdd), (self.b_fall + full, 0.0), (self.c, 0.0), (self.c + full, vdd)]
-        return points
+    def clock(self, vdd: float) -> list[tuple[float, float]]:
+        fast = self.fast
+        return [(0.0, 0.0), (self.a, 0.0), (self.a + fast, vdd), (self.a_fall, vdd), (self.a_fall + fast, 0.0),
+                (self.b, 0.0), (self.b + self.clock_full, vdd)]
 
     def lead(self) -> tuple[float, float]:
-        """The data ramp far ahead of edge B."""
-        end = self.b_middle - LEAD_NS * NS - self.data_full
-        return end - self.data_full, end
+        """The data ramp far ahead of edge B, with the fall of edge A."""
+        return self.a_fall, self.a_fall + self.data_full
 
 
-def cycle(clock_slew: float, data_slew: float, window_ns: float) -> Cycle:
-    clock_full, data_full = ramp(clock_slew), ramp(data_slew)
+def cycle(clock_slew: float, data_slew: float, window_ns: float, fast_slew: float, ahead: float = 0.0) -> Cycle:
+    """Edge times; ahead is the least time in s from the end of edge A's fall to the middle of edge B."""
+    clock_full, data_full, fast = ramp(clock_slew), ramp(data_slew), ramp(fast_slew)
     window = window_ns * NS
     a = START_NS * NS
-    a_fall = a + clock_full + window
-    b = a_fall + clock_full + window + 2 * data_full + LEAD_NS * NS
-    b_fall = b + clock_full + window
-    c = b_fall + clock_full + window + 2 * data_full + LEAD_NS * NS
-    return Cycle(clock_full, data_full, window, a, a_fall, b, b_fall, c)
+    a_fall = a + fast + HIGH_NS * NS
+    b = a_fall + fast + max(window, data_full + LEAD_NS * NS, ahead - clock_full / 2)
+    return Cycle(clock_full, data_full, fast, window, a, a_fall, b)
 
 
 def data_ramps(vdd: float, first: bool, ramps: list[tuple[float, float]]) -> list[tuple[float, float]]:
@@ -181,48 +185,87 @@ def passes(values: dict, tag: str, trial: int | str, reference: dict, reference_
 
 # Clock to Q and QN
 
-def arc_label(pin: str, slew: int, load: int) -> str:
-    return f"arc.{pin}.{slew}.{load}"
+def arc_label(load: int) -> str:
+    return f"arc.{load}"
 
 
-def arc_point(cell: Cell, vdd: float, pin: str, slew: float, load: float, label: str) -> Point:
-    """Edge A clocks in 0, edge B captures 1 and edge C captures 0; the other bits hold 0."""
-    frame = cycle(slew, middle(cell.slews), cell.window)
-    data = frame.data_full
-    ramps = [(frame.b - frame.window / 2 - data, frame.b - frame.window / 2),
-             (frame.c - frame.window / 2 - data, frame.c - frame.window / 2)]
-    waveforms = {other: flat(0.0) for other in cell.bits}
-    waveforms[pin] = data_ramps(vdd, False, ramps)
-    waveforms[cell.clock] = frame.clock(vdd)
-    loads = {output: cell.loads[0] * PF for output in cell.outputs}
-    loads.update({output: load * PF for output in cell.bits[pin]})
-    point = Point(label, waveforms, loads, stop=frame.c_end + TAIL_NS * NS, step=STEP)
+@dataclass
+class Capture:
+    """One measured capture of an arc transient: the clock rise, its slew and the level every bit takes."""
+
+    number: int
+    slew: int
+    value: bool
+    start: float
+    end: float
+
+
+def arc_captures(cell: Cell) -> tuple[list[Capture], list[tuple[float, float]], list[tuple[float, float]]]:
+    """Captures at every slew in turn, with the clock's edges and the data ramps as start and end times.
+
+    Edge A clocks in 0, then each slew captures 1 and captures 0. Edge A, every clock fall and every data
+    ramp use the fastest slew, and the data moves with the clock's fall before its capture.
+    """
+    fast = ramp(cell.slews[0])
+    window = cell.window * NS
+    a = START_NS * NS
+    a_fall = a + fast + HIGH_NS * NS
+    clock = [(a, a + fast), (a_fall, a_fall + fast)]
+    data = [(a_fall, a_fall + fast)]
+    start = a_fall + fast + window
+    captures = []
+    for slew_number, slew in enumerate(cell.slews):
+        full = ramp(slew)
+        for value in (True, False):
+            end = start + full + window
+            captures.append(Capture(len(captures) + 1, slew_number, value, start, end))
+            clock += [(start, start + full), (end, end + fast)]
+            data.append((end, end + fast))
+            start = end + 2 * fast + LEAD_NS * NS
+    return captures, clock, data[:-1]
+
+
+def arc_point(cell: Cell, vdd: float, load: float, label: str) -> Point:
+    """Every bit at once with the same load on every output, through the captures at every slew."""
+    captures, clock, data = arc_captures(cell)
+    waveforms = {pin: data_ramps(vdd, False, data) for pin in cell.bits}
+    waveforms[cell.clock] = data_ramps(vdd, False, clock[:-1])
+    point = Point(label, waveforms, {output: load * PF for output in cell.outputs},
+                  stop=captures[-1].end + TAIL_NS * NS, step=STEP)
     half = number(DELAY * vdd)
-    for number_, (start, end, value) in enumerate(((frame.b, frame.b_end, True), (frame.c, frame.c_end, False)), 1):
-        for role, output in roles(cell, pin).items():
-            rising = value if role == "q" else not value
-            way = "rise" if rising else "fall"
-            first, last = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
-            name = output.lower()
-            point.measures += [
-                f"delay_{role}{number_} trig v({cell.clock.lower()}) val={half} rise={number_ + 1}"
-                f" targ v({name}) val={half} {way}=1 td={number(start)}",
-                f"slew_{role}{number_} trig v({name}) val={number(first * vdd)} {way}=1 td={number(start)}"
-                f" targ v({name}) val={number(last * vdd)} {way}=1 td={number(start)}",
-                f"level_{role}{number_} find v({name}) at={number(end)}",
-            ]
-            point.figures += [f"{kind}_{role}{number_}" for kind in ("delay", "slew", "level")]
-        point.measures += [f"charge{number_} integ i({source('VDD')}) from={number(start)} to={number(end)}",
-                           f"settled{number_} find i({source('VDD')}) at={number(end)}"]
-        point.figures += [f"charge{number_}", f"settled{number_}"]
+    for capture in captures:
+        edge, start, end = capture.number, capture.start, capture.end
+        for pin in cell.bits:
+            tag = search_tag(cell, pin)
+            for role, output in roles(cell, pin).items():
+                rising = capture.value if role == "q" else not capture.value
+                way = "rise" if rising else "fall"
+                first, last = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
+                name = output.lower()
+                point.measures += [
+                    f"delay_{tag}{role}{edge} trig v({cell.clock.lower()}) val={half} rise={edge + 1}"
+                    f" targ v({name}) val={half} {way}=1 td={number(start)}",
+                    f"slew_{tag}{role}{edge} trig v({name}) val={number(first * vdd)} {way}=1 td={number(start)}"
+                    f" targ v({name}) val={number(last * vdd)} {way}=1 td={number(start)}",
+                    f"level_{tag}{role}{edge} find v({name}) at={number(end)}",
+                ]
+                point.figures += [f"{kind}_{tag}{role}{edge}" for kind in ("delay", "slew", "level")]
+        point.measures += [f"charge{edge} integ i({source('VDD')}) from={number(start)} to={number(end)}",
+                           f"settled{edge} find i({source('VDD')}) at={number(end)}"]
+        point.figures += [f"charge{edge}", f"settled{edge}"]
     return point
 
 
-def arc_energy(values: dict, edge: int, frame: Cycle, vdd: float, load: float) -> float:
-    """Internal energy of one capture in J; one output of the bit rises and charges its load."""
-    start, end = (frame.b, frame.b_end) if edge == 1 else (frame.c, frame.c_end)
-    energy = -vdd * (values[f"charge{edge}"] - values[f"settled{edge}"] * (end - start))
-    return energy - load * PF * vdd * vdd
+def arc_energy(cell: Cell, values: dict, capture: Capture, vdd: float, load: float, idle: float) -> float:
+    """Internal energy in J of one bit capturing while the others hold.
+
+    Every bit captures in the arc transient, so the capture energy beyond the clock's idle energy idle is
+    shared out evenly and each bit gets the clock's share whole, as when it captures alone.
+    """
+    edge = capture.number
+    energy = -vdd * (values[f"charge{edge}"] - values[f"settled{edge}"] * (capture.end - capture.start))
+    energy -= len(cell.bits) * load * PF * vdd * vdd
+    return idle + (energy - idle) / len(cell.bits)
 
 
 # Setup and hold
@@ -252,17 +295,26 @@ def search_tag(cell: Cell, pin: str) -> str:
     return f"b{bit_number(cell, pin)}"
 
 
+def shift(data_full: float, clock_full: float) -> float:
+    """How far in s both search windows move towards earlier offsets, from the ramps' lengths."""
+    return SHIFT_SHARE * (data_full - clock_full)
+
+
 def constraint_frame(cell: Cell, data_slew: float, clock_slew: float) -> Cycle:
-    return cycle(clock_slew, data_slew, CONSTRAINT_WINDOW_NS)
+    """A frame whose earliest search ramp starts LEAD_NS after the data ramp of edge A's fall has ended."""
+    data = ramp(data_slew)
+    earliest = -min(SETUP_PASS_NS, HOLD_FAIL_NS) * NS + shift(data, ramp(clock_slew)) + data / 2
+    return cycle(clock_slew, data_slew, CONSTRAINT_WINDOW_NS, cell.constraint_slews[0],
+                 ahead=data + LEAD_NS * NS + earliest)
 
 
 def reference_point(cell: Cell, vdd: float, pairing: str, data_slew: float, clock_slew: float, label: str) -> Point:
     """Every bit captures with its data edge far ahead of the clock; the delays are kept for the searches."""
     frame = constraint_frame(cell, data_slew, clock_slew)
-    waveforms = {cell.clock: frame.clock(vdd, edges=2)}
+    waveforms = {cell.clock: frame.clock(vdd)}
     end = frame.b_end
     point = Point(label, waveforms, {output: cell.loads[0] * PF for output in cell.outputs},
-                  stop=end + TAIL_NS * NS, step=SEARCH_STEP)
+                  stop=end + TAIL_NS * NS, step=SEARCH_STEP, reltol=SEARCH_RELTOL)
     for pin in cell.bits:
         value = captured(cell, pin, pairing)
         waveforms[pin] = data_ramps(vdd, not value, [frame.lead()])
@@ -276,9 +328,10 @@ def reference_point(cell: Cell, vdd: float, pairing: str, data_slew: float, cloc
 def setup_search(cell: Cell, vdd: float, pin: str, value: bool, frame: Cycle) -> Search:
     """Offsets of the data's midpoint after the clock's; the latest passing one is minus the setup."""
     data = frame.data_full
+    moved = shift(data, frame.clock_full)
     tag = search_tag(cell, pin)
     return Search(pin, frame.b_middle - data / 2, data, volts(not value, vdd), volts(value, vdd),
-                  -SETUP_PASS_NS * NS - data / 2, SETUP_FAIL_NS * NS + data / 2, SEARCH_STEPS, "pass", 0.5,
+                  SETUP_PASS_NS * NS - moved, SETUP_FAIL_NS * NS - moved, SEARCH_STEPS, "pass", 0.5,
                   name=f"{tag}_", defaults=defaults(tag),
                   verdict=verdict_lines(tag, reference_tag(cell, pin), value, vdd), extras=capture_names(tag))
 
@@ -286,11 +339,12 @@ def setup_search(cell: Cell, vdd: float, pin: str, value: bool, frame: Cycle) ->
 def hold_search(cell: Cell, vdd: float, pin: str, value: bool, frame: Cycle) -> Search:
     """Offsets of the data's return after the clock; the earliest passing one is the hold."""
     data = frame.data_full
+    moved = shift(data, frame.clock_full)
     tag = search_tag(cell, pin)
     start, end = frame.lead()
     lead = [(0.0, volts(not value, vdd)), (start, volts(not value, vdd)), (end, volts(value, vdd))]
     return Search(pin, frame.b_middle - data / 2, data, volts(value, vdd), volts(not value, vdd),
-                  HOLD_PASS_NS * NS + data / 2, -HOLD_FAIL_NS * NS - data / 2, SEARCH_STEPS, "pass", 0.5,
+                  HOLD_PASS_NS * NS - moved, HOLD_FAIL_NS * NS - moved, SEARCH_STEPS, "pass", 0.5,
                   name=f"{tag}_", lead=lead, defaults=defaults(tag),
                   verdict=verdict_lines(tag, reference_tag(cell, pin), value, vdd), extras=capture_names(tag))
 
@@ -303,9 +357,9 @@ def constraint_point(cell: Cell, vdd: float, kind: str, pairing: str, data_slew:
     """Every bit searches at once, each with its own bracket, neighbouring bits on opposite edges."""
     frame = constraint_frame(cell, data_slew, clock_slew)
     end = frame.b_end
-    point = Point(label, {cell.clock: frame.clock(vdd, edges=2)},
+    point = Point(label, {cell.clock: frame.clock(vdd)},
                   {output: cell.loads[0] * PF for output in cell.outputs}, stop=end + TAIL_NS * NS,
-                  step=SEARCH_STEP)
+                  step=SEARCH_STEP, reltol=SEARCH_RELTOL)
     for pin in cell.bits:
         value = captured(cell, pin, pairing)
         tag = search_tag(cell, pin)
@@ -331,32 +385,31 @@ def pulse_point(cell: Cell, vdd: float, kind: str) -> Point:
     window = frame.window
     waveforms = {}
     if kind == "high":
-        lead = frame.clock(vdd, edges=2)
+        lead = frame.clock(vdd)
         start, before, after = frame.b, vdd, 0.0
         ahead = frame.b
         end = frame.b_end + window
         for pin in cell.bits:
             waveforms[pin] = data_ramps(vdd, not captured(cell, pin, "rise"), [frame.lead()])
     else:
-        lead = [(0.0, 0.0), (frame.a, 0.0), (frame.a + full, vdd), (frame.b, vdd), (frame.b + full, 0.0)]
+        lead = [(0.0, 0.0), (frame.a, 0.0), (frame.a + frame.fast, vdd), (frame.b, vdd), (frame.b + full, 0.0)]
         start, before, after = frame.b, 0.0, vdd
         ahead = frame.b
         end = frame.b + full + 2 * window
-        data_start = frame.a + full + window / 2
         for pin in cell.bits:
-            waveforms[pin] = data_ramps(vdd, not captured(cell, pin, "rise"),
-                                        [(data_start, data_start + frame.data_full)])
+            waveforms[pin] = data_ramps(vdd, not captured(cell, pin, "rise"), [frame.lead()])
     tags = [search_tag(cell, pin) for pin in cell.bits]
     verdict = []
     for pin, tag in zip(cell.bits, tags):
         verdict += verdict_lines(tag, reference_tag(cell, pin), captured(cell, pin, "rise"), vdd)
     verdict.append("let pulse_pass = " + " * ".join(f"{tag}_pass" for tag in tags))
-    search = Search(cell.clock, start, full, before, after, window, full * 1.05, SEARCH_STEPS, "pass", 0.5,
+    search = Search(cell.clock, start, full, before, after, PULSE_PASS_NS * NS, PULSE_FAIL_NS * NS, PULSE_STEPS,
+                    "pass", 0.5,
                     name="pulse_", lead=lead, defaults=[line for tag in tags for line in defaults(tag)],
                     verdict=verdict,
                     extras=[name for tag in tags for name in capture_names(tag)])
     point = Point(pulse_label(kind), waveforms, {output: cell.loads[0] * PF for output in cell.outputs},
-                  stop=end + TAIL_NS * NS, step=SEARCH_STEP, searches=[search])
+                  stop=end + TAIL_NS * NS, step=SEARCH_STEP, searches=[search], reltol=SEARCH_RELTOL)
     for pin, tag in zip(cell.bits, tags):
         point.measures += capture_measures(cell, vdd, tag, pin, captured(cell, pin, "rise"), 2, ahead, end)
     return point
@@ -364,8 +417,8 @@ def pulse_point(cell: Cell, vdd: float, kind: str) -> Point:
 
 # Edges that move no output: the clock with every D equal to its Q, and each D while the clock is high
 
-def idle_label(pin: str, slew: int) -> str:
-    return f"idle.{pin}.{slew}"
+def idle_label(slew: int) -> str:
+    return f"idle.{slew}"
 
 
 def watch(cell: Cell, number_: int, start: float, end: float) -> tuple[list[str], list[str]]:
@@ -378,37 +431,32 @@ def watch(cell: Cell, number_: int, start: float, end: float) -> tuple[list[str]
     return measures, figures
 
 
-def idle_windows(cell: Cell, slew: float) -> tuple[Cycle, list[tuple[str, float, float]]]:
-    """The measured edges as pin, start and end; the clock's first rise clocks in 0."""
-    frame = cycle(slew, slew, cell.window)
-    full = ramp(slew)
-    window = frame.window
-    edges = [(cell.clock, frame.b, frame.b_fall), (cell.clock, frame.b_fall, frame.b_fall + full + window)]
-    time = frame.a + full + window / 2
-    for pin in cell.bits:
-        for _ in range(2):
-            edges.append((pin, time, time + full + window / 2))
-            time += full + window / 2
-    return frame, edges
+def idle_edges(cell: Cell, slew: float) -> list[tuple[str, str, float, float]]:
+    """The measured edges as pin, way, start and end, after a fast first rise of the clock clocks in 0.
+
+    Each D rises and falls while the clock is high, then the clock falls and rises with every D equal to its Q.
+    """
+    full, fast = ramp(slew), ramp(cell.slews[0])
+    span = full + cell.window / 2 * NS
+    time = START_NS * NS + fast + cell.window / 2 * NS
+    edges = []
+    for pin in (*cell.bits, cell.clock):
+        for way in (("fall", "rise") if pin == cell.clock else ("rise", "fall")):
+            edges.append((pin, way, time, time + span))
+            time += span
+    return edges
 
 
-def idle_point(cell: Cell, vdd: float, slew: float, label: str, clock: bool) -> Point:
-    frame, edges = idle_windows(cell, slew)
-    full = ramp(slew)
-    waveforms = {pin: flat(0.0) for pin in cell.bits}
-    if clock:
-        edges = edges[:2]
-        waveforms[cell.clock] = frame.clock(vdd, edges=2) + [(frame.b_fall, vdd), (frame.b_fall + full, 0.0)]
-    else:
-        edges = edges[2:]
-        waveforms[cell.clock] = [(0.0, 0.0), (frame.a, 0.0), (frame.a + full, vdd)]
-        for pin in cell.bits:
-            ramps = [(start, start + full) for moving, start, _ in edges if moving == pin]
-            waveforms[pin] = data_ramps(vdd, False, ramps)
-    stop = edges[-1][2]
+def idle_point(cell: Cell, vdd: float, slew: float, label: str) -> Point:
+    full, fast = ramp(slew), ramp(cell.slews[0])
+    edges = idle_edges(cell, slew)
+    waveforms = {pin: data_ramps(vdd, False, [(start, start + full) for moving, _, start, _ in edges if moving == pin])
+                 for pin in cell.bits}
+    clock = [(start, start + full) for moving, _, start, _ in edges if moving == cell.clock]
+    waveforms[cell.clock] = data_ramps(vdd, False, [(START_NS * NS, START_NS * NS + fast), *clock])
     point = Point(label, waveforms, {output: cell.loads[0] * PF for output in cell.outputs},
-                  stop=stop + TAIL_NS * NS, step=STEP)
-    for number_, (pin, start, end) in enumerate(edges, 1):
+                  stop=edges[-1][3] + TAIL_NS * NS, step=STEP)
+    for number_, (pin, _, start, end) in enumerate(edges, 1):
         point.measures += [f"charge{number_} integ i({source('VDD')}) from={number(start)} to={number(end)}",
                            f"input{number_} integ i({source(pin)}) from={number(start)} to={number(end)}",
                            f"settled{number_} find i({source('VDD')}) at={number(end)}"]
@@ -431,29 +479,63 @@ def leakage_label(number_: int) -> str:
     return f"leak.{number_}"
 
 
-def leakage_point(cell: Cell, vdd: float, state: dict[str, bool], label: str) -> Point:
-    """Clock the stored bits in, set the clock and the data, and hold them for HOLD_NS."""
+def leakage_groups(cell: Cell) -> list[list[int]]:
+    """The leakage states, by number, that share their stored bits, clock low first, in visiting order."""
+    stored = [cell.bits[pin][0] for pin in cell.bits]
+    found = leakage_states(cell)
+    groups: dict[tuple[bool, ...], list[int]] = {}
+    for number_, state in enumerate(found):
+        groups.setdefault(tuple(state[q] for q in stored), []).append(number_)
+    return [sorted(members, key=lambda number_: found[number_][cell.clock]) for members in groups.values()]
+
+
+def leakage_slots(cell: Cell, count: int) -> list[tuple[float, float]]:
+    """Start and end in s of each state's hold, after edge A clocks the stored bits in and the clock falls."""
+    slew = middle(cell.slews)
+    frame = cycle(slew, slew, cell.window, slew)
+    first = frame.a_fall + frame.clock_full + frame.window / 2
+    return [(first + index * HOLD_NS * NS, first + (index + 1) * HOLD_NS * NS) for index in range(count)]
+
+
+def leakage_point(cell: Cell, vdd: float, members: list[int], label: str) -> Point:
+    """Clock the stored bits in, then hold each state of the clock and the data for HOLD_NS in turn.
+
+    The clock only rises with every D equal to its stored Q, so the stored bits stay put throughout.
+    """
+    found = leakage_states(cell)
     slew = middle(cell.slews)
     full = ramp(slew)
-    frame = cycle(slew, slew, cell.window)
-    clock = [(0.0, 0.0), (frame.a, 0.0), (frame.a + full, vdd)]
-    settle = frame.a + full + frame.window / 2
-    if not state[cell.clock]:
-        clock += [(frame.a_fall, vdd), (frame.a_fall + full, 0.0)]
-        settle = frame.a_fall + full + frame.window / 2
-    waveforms = {cell.clock: clock}
-    for pin, (q, _) in cell.bits.items():
-        waveforms[pin] = data_ramps(vdd, state[q], [(settle, settle + full)] if state[pin] != state[q] else [])
-    stop = HOLD_NS * NS
+    frame = cycle(slew, slew, cell.window, slew)
+    stored = found[members[0]]
+    levels = {cell.clock: False, **{pin: stored[q] for pin, (q, _) in cell.bits.items()}}
+    waveforms = {pin: [(0.0, volts(level, vdd))] for pin, level in levels.items()}
+    waveforms[cell.clock] += [(frame.a, 0.0), (frame.a + full, vdd), (frame.a_fall, vdd), (frame.a_fall + full, 0.0)]
+
+    def move(pin: str, value: bool, time: float):
+        if levels[pin] != value:
+            waveforms[pin] += [(time, volts(levels[pin], vdd)), (time + full, volts(value, vdd))]
+            levels[pin] = value
+
+    slots = leakage_slots(cell, len(members))
+    for (start, _), number_ in zip(slots, members):
+        state = found[number_]
+        if state[cell.clock] != levels[cell.clock]:
+            for pin, (q, _) in cell.bits.items():
+                move(pin, state[q], start)
+            move(cell.clock, state[cell.clock], start + 2 * full)
+        for pin in cell.bits:
+            move(pin, state[pin], start + 4 * full)
+    stop = slots[-1][1]
     point = Point(label, waveforms, {output: cell.loads[0] * PF for output in cell.outputs}, stop=stop,
                   step=HOLD_STEP)
-    for end, at in (("middle", stop / 2), ("end", stop)):
-        for pin in ("VDD", *cell.driven):
-            point.measures.append(f"i_{pin.lower()}_{end} find i({source(pin)}) at={number(at)}")
-            point.figures.append(f"i_{pin.lower()}_{end}")
-    for output in cell.outputs:
-        point.measures.append(f"v_{output.lower()} find v({output.lower()}) at={number(stop)}")
-        point.figures.append(f"v_{output.lower()}")
+    for index, (start, end) in enumerate(slots):
+        for reading, at in (("middle", (start + end) / 2), ("end", end)):
+            for pin in ("VDD", *cell.driven):
+                point.measures.append(f"i_{pin.lower()}_{reading}{index} find i({source(pin)}) at={moment(at)}")
+                point.figures.append(f"i_{pin.lower()}_{reading}{index}")
+        for output in cell.outputs:
+            point.measures.append(f"v_{output.lower()}{index} find v({output.lower()}) at={moment(end)}")
+            point.figures.append(f"v_{output.lower()}{index}")
     return point
 
 
@@ -462,10 +544,8 @@ def leakage_point(cell: Cell, vdd: float, state: dict[str, bool], label: str) ->
 def plan(cell: Cell, corner: Corner) -> list[Point]:
     vdd = corner.vdd
     points = []
-    for pin in cell.bits:
-        for slew_number, slew in enumerate(cell.slews):
-            for load_number, load in enumerate(cell.loads):
-                points.append(arc_point(cell, vdd, pin, slew, load, arc_label(pin, slew_number, load_number)))
+    for load_number, load in enumerate(cell.loads):
+        points.append(arc_point(cell, vdd, load, arc_label(load_number)))
 
     # Each reference runs just before the searches that read its kept delays
     for pairing in PAIRINGS:
@@ -480,10 +560,9 @@ def plan(cell: Cell, corner: Corner) -> list[Point]:
                     points += [pulse_point(cell, vdd, kind) for kind in PULSES]
 
     for slew_number, slew in enumerate(cell.slews):
-        points.append(idle_point(cell, vdd, slew, idle_label(cell.clock, slew_number), clock=True))
-        points.append(idle_point(cell, vdd, slew, idle_label("data", slew_number), clock=False))
-    for number_, state in enumerate(leakage_states(cell)):
-        points.append(leakage_point(cell, vdd, state, leakage_label(number_)))
+        points.append(idle_point(cell, vdd, slew, idle_label(slew_number)))
+    for number_, members in enumerate(leakage_groups(cell)):
+        points.append(leakage_point(cell, vdd, members, leakage_label(number_)))
     return points
 
 
@@ -498,7 +577,9 @@ def check_level(values: dict, name: str, target: float, vdd: float, label: str):
         raise MeasureError(f"{label}: {name} at {values[name]:.3f} V, expected {target:.3f} V")
 
 
-def arcs(cell: Cell, vdd: float, pin: str, figures: dict) -> list[Arc]:
+def arcs(cell: Cell, vdd: float, pin: str, figures: dict, idle: list[float]) -> list[Arc]:
+    """Clock to Q and QN of one bit; idle holds the clock's rise energy with no output moving, per slew."""
+    tag = search_tag(cell, pin)
     found = {}
     for role, output in roles(cell, pin).items():
         arc = Arc(output, cell.clock, "non_unate", timing_type="rising_edge", slews=list(cell.slews),
@@ -508,20 +589,20 @@ def arcs(cell: Cell, vdd: float, pin: str, figures: dict) -> list[Arc]:
         for name in ("rise_power", "fall_power"):
             arc.energy[name] = table(len(cell.slews), len(cell.loads))
         found[role] = arc
-    for slew_number, slew in enumerate(cell.slews):
-        frame = cycle(slew, middle(cell.slews), cell.window)
-        for load_number, load in enumerate(cell.loads):
-            label = arc_label(pin, slew_number, load_number)
-            values = figures[label]
-            for edge, value in ((1, True), (2, False)):
-                energy = arc_energy(values, edge, frame, vdd, load)
-                for role, arc in found.items():
-                    rising = value if role == "q" else not value
-                    way = "rise" if rising else "fall"
-                    check_level(values, f"level_{role}{edge}", volts(rising, vdd), vdd, label)
-                    arc.tables[f"cell_{way}"][slew_number][load_number] = values[f"delay_{role}{edge}"] / NS
-                    arc.tables[f"{way}_transition"][slew_number][load_number] = values[f"slew_{role}{edge}"] / NS
-                    arc.energy[f"{way}_power"][slew_number][load_number] = energy
+    captures = arc_captures(cell)[0]
+    for load_number, load in enumerate(cell.loads):
+        label = arc_label(load_number)
+        values = figures[label]
+        for capture in captures:
+            edge, slew_number = capture.number, capture.slew
+            energy = arc_energy(cell, values, capture, vdd, load, idle[slew_number])
+            for role, arc in found.items():
+                rising = capture.value if role == "q" else not capture.value
+                way = "rise" if rising else "fall"
+                check_level(values, f"level_{tag}{role}{edge}", volts(rising, vdd), vdd, label)
+                arc.tables[f"cell_{way}"][slew_number][load_number] = values[f"delay_{tag}{role}{edge}"] / NS
+                arc.tables[f"{way}_transition"][slew_number][load_number] = values[f"slew_{tag}{role}{edge}"] / NS
+                arc.energy[f"{way}_power"][slew_number][load_number] = energy
     return [found["q"], found["qn"]]
 
 
@@ -597,44 +678,46 @@ def hidden(cell: Cell, vdd: float, figures: dict) -> dict[str, InputPin]:
                           hidden={"rise_power": [], "fall_power": []}) for pin in (cell.clock, *cell.bits)}
     pins[cell.clock].clock = True
     for slew_number, slew in enumerate(cell.slews):
-        frame, edges = idle_windows(cell, slew)
-        for clock, chosen in ((True, edges[:2]), (False, edges[2:])):
-            label = idle_label(cell.clock if clock else "data", slew_number)
-            values = figures[label]
-            for number_, (pin, start, end) in enumerate(chosen, 1):
-                for output in cell.outputs:
-                    name = output.lower()
-                    swing = values[f"most_{name}{number_}"] - values[f"least_{name}{number_}"]
-                    if not swing <= RAIL_SHARE * vdd:
-                        raise MeasureError(f"{label}: {output} moved by {swing:.3f} V on an edge of {pin}"
-                                           " that should move no output")
-                way = "rise" if number_ % 2 == 1 else "fall"
-                energy = -vdd * (values[f"charge{number_}"] - values[f"settled{number_}"] * (end - start))
-                pins[pin].hidden[f"{way}_power"].append(energy)
-                if slew_number == len(cell.slews) // 2:
-                    setattr(pins[pin], f"{way}_capacitance", abs(values[f"input{number_}"]) / vdd / PF)
+        label = idle_label(slew_number)
+        values = figures[label]
+        for number_, (pin, way, start, end) in enumerate(idle_edges(cell, slew), 1):
+            for output in cell.outputs:
+                name = output.lower()
+                swing = values[f"most_{name}{number_}"] - values[f"least_{name}{number_}"]
+                if not swing <= RAIL_SHARE * vdd:
+                    raise MeasureError(f"{label}: {output} moved by {swing:.3f} V on an edge of {pin}"
+                                       " that should move no output")
+            energy = -vdd * (values[f"charge{number_}"] - values[f"settled{number_}"] * (end - start))
+            pins[pin].hidden[f"{way}_power"].append(energy)
+            if slew_number == len(cell.slews) // 2:
+                setattr(pins[pin], f"{way}_capacitance", abs(values[f"input{number_}"]) / vdd / PF)
     return pins
 
 
 def leakage(cell: Cell, vdd: float, figures: dict) -> list[Leakage]:
-    found = []
-    for number_, state in enumerate(leakage_states(cell)):
-        label = leakage_label(number_)
+    states = leakage_states(cell)
+    found = {}
+    for group, members in enumerate(leakage_groups(cell)):
+        label = leakage_label(group)
         values = figures[label]
-        for pin, (q, qn) in cell.bits.items():
-            check_level(values, f"v_{q.lower()}", volts(state[q], vdd), vdd, label)
-            check_level(values, f"v_{qn.lower()}", volts(not state[q], vdd), vdd, label)
-        powers = {}
-        for end in ("middle", "end"):
-            power = -vdd * values[f"i_vdd_{end}"]
-            power -= sum(volts(state[pin], vdd) * values[f"i_{pin.lower()}_{end}"] for pin in cell.driven)
-            powers[end] = power
-        drift = abs(powers["end"] - powers["middle"])
-        if drift > max(SETTLED_SHARE * abs(powers["end"]), SETTLED_FLOOR * vdd):
-            raise MeasureError(f"{label}: leakage moved from {powers['middle']:.4g} W to {powers['end']:.4g} W"
-                               " over the second half of the hold, so it has not settled")
-        found.append(Leakage(condition(state), powers["end"]))
-    return found
+        for index, number_ in enumerate(members):
+            state = states[number_]
+            where = f"{label} state {condition(state)}"
+            for pin, (q, qn) in cell.bits.items():
+                check_level(values, f"v_{q.lower()}{index}", volts(state[q], vdd), vdd, where)
+                check_level(values, f"v_{qn.lower()}{index}", volts(not state[q], vdd), vdd, where)
+            powers = {}
+            for reading in ("middle", "end"):
+                power = -vdd * values[f"i_vdd_{reading}{index}"]
+                power -= sum(volts(state[pin], vdd) * values[f"i_{pin.lower()}_{reading}{index}"]
+                             for pin in cell.driven)
+                powers[reading] = power
+            drift = abs(powers["end"] - powers["middle"])
+            if drift > max(SETTLED_SHARE * abs(powers["end"]), SETTLED_FLOOR * vdd):
+                raise MeasureError(f"{where}: leakage moved from {powers['middle']:.4g} W to {powers['end']:.4g} W"
+                                   " over the second half of the hold, so it has not settled")
+            found[number_] = Leakage(condition(state), powers["end"])
+    return [found[number_] for number_ in range(len(states))]
 
 
 def reduce(cell: Cell, corner: Corner, figures: dict[str, dict[str, float]]) -> Result:
@@ -653,7 +736,7 @@ def reduce(cell: Cell, corner: Corner, figures: dict[str, dict[str, float]]) -> 
         result.outputs[q] = state
         result.outputs[qn] = inverse
         result.max_capacitance[q] = result.max_capacitance[qn] = cell.loads[-1]
-        result.arcs += arcs(cell, vdd, pin, figures)
+        result.arcs += arcs(cell, vdd, pin, figures, pins[cell.clock].hidden["rise_power"])
     result.outputs = {output: result.outputs[output] for output in cell.outputs}
     result.leakage = leakage(cell, vdd, figures)
     return result

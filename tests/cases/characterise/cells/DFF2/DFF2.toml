@@ -1,6 +1,6 @@
 # DFF2 characterisation, on the schematic
 kind = "flop"
-window_ns = 2.0
+window_ns = 4.0
 clock = "CLK"
 
 [bits]

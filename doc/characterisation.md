@@ -16,6 +16,13 @@ You run it with `make lib`, or by hand:
 python -m kodyn.characterise INV_X4 TAP FILL CCDREF CCDOR8 [--corners typ_1p20V_25C] [--jobs 2]
 ```
 
+The options `--cells`, `--extracted` and `--lef` name other folders for the settings, the netlists and the LEF views, such as the test cases under `tests/cases/characterise/`:
+
+```
+python -m kodyn.characterise DFF2 --cells tests/cases/characterise/cells \
+    --extracted tests/cases/characterise/extracted --lef tests/cases/characterise/lef --output build/dff2
+```
+
 ## Cell settings
 
 Each cell folder holds `NAME.toml` beside the schematic and the layout source. Pin names and directions come from the schematic's `*.PININFO` line, and the extracted netlist must have the same ports in the same order.
@@ -92,18 +99,35 @@ A flop takes `clock`, `bits` and `index.constraint_ns` in place of `functions`. 
 
 | Figure | How it is measured |
 |---|---|
-| CLK to Q and QN, both edges | one transient per bit and table point, in which edge A clocks in 0, edge B captures 1 and edge C captures 0, with the table load on Q and QN of the bit and the smallest load on the other outputs |
-| Internal energy | energy from VDD over the window of edge B or C, less the settled leakage and the C·VDD² of the output that rises; Q and QN of a bit switch in the same event, so both arcs carry its energy |
-| Setup and hold | by bisection with 10 steps, on the grid of data slew by clock slew, with the smallest load |
-| Minimum pulse width | by bisection with 10 steps, at the smallest constraint slew, with every bit capturing |
-| Pin capacitance and hidden energy | CLK from a clock cycle with every D equal to its Q, each D from its edges while CLK is high, per slew; capacitance at the middle slew |
-| Leakage | every state of CLK, each D and each stored Q, reached by clocking in the state and holding the inputs for 50 us |
+| CLK to Q and QN, both edges | one transient per table load, on every output, in which a first clock edge clocks in 0 on every bit and each table slew in turn captures 1 and then 0 |
+| Internal energy | energy from VDD over the window of edge B or C, less the settled leakage and the C·VDD² of the outputs that rise, shared out over the bits beyond the clock's idle energy; Q and QN of a bit switch in the same event, so both arcs carry its energy |
+| Setup and hold | by bisection with 8 steps over 512 ps, on the grid of data slew by clock slew, with the smallest load |
+| Minimum pulse width | by bisection with 8 steps over 512 ps, at the smallest constraint slew, with every bit capturing |
+| Pin capacitance and hidden energy | one transient per slew, in which each D rises and falls while CLK is high and then CLK falls and rises with every D equal to its Q; capacitance at the middle slew |
+| Leakage | every state of CLK, each D and each stored Q, reached by clocking in the stored bits and then holding each state of CLK and the data for 50 us in turn, one transient per stored state |
 
-A setup or hold point is where clock to Q has grown by 10% over its value with the data edge far from the clock edge. That reference is taken in the same deck at the same slews, with the data edge more than 1 ns ahead of the clock. A trial passes when Q and QN of the bit reach the captured level, cross their midpoint only once, and switch within 1.1 times their reference delays. Setup is the latest data edge before CLK that passes, and hold is the earliest return of D after CLK that still passes, both between 50% points. Either can be negative, and is written with its sign. Setup takes its name from the data edge before the clock, and hold from the edge of the return, so the hold of a captured 1 is the `fall_constraint`. A pulse width passes by the same rule, with the delay taken from the clock edge that captures.
+A setup or hold point is where clock to Q has grown by 10% over its value with the data edge far from the clock edge. That reference is taken in the same deck at the same slews, with the data edge at least 0.5 ns ahead of the clock. A trial passes when Q and QN of the bit reach the captured level, cross their midpoint only once, and switch within 1.1 times their reference delays. Setup is the latest data edge before CLK that passes, and hold is the earliest return of D after CLK that still passes, both between 50% points. Either can be negative, and is written with its sign. Setup takes its name from the data edge before the clock, and hold from the edge of the return, so the hold of a captured 1 is the `fall_constraint`. A pulse width passes by the same rule, with the delay taken from the clock edge that captures.
 
-ngspice runs each bisection inside `.control`, and the reference delays pass to the searches as variables. A measure that fails leaves a value that fails the trial. Every bit searches in the same transients with its own bracket, and neighbouring bits capture opposite levels, so one transient serves both data edges. The characteriser reads every trial back, judges it again by the same rule and replays the bisection. A trial that ngspice judged differently, a trial off its midpoint, and a search whose ends do not bracket a change each stop the run.
+ngspice runs each bisection inside `.control`, and the reference delays pass to the searches as variables. The searches and their references run at a relative tolerance of 1e-3 instead of 1e-4, which halves their cost; against 1e-4 at 2 ps steps, setup and hold of this release's schematic at typ moved by up to 2 ps, one step of the search. A measure that fails leaves a value that fails the trial. Every bit searches in the same transients with its own bracket, and neighbouring bits capture opposite levels, so one transient serves both data edges. The characteriser reads every trial back, judges it again by the same rule and replays the bisection. A trial that ngspice judged differently, a trial off its midpoint, and a search whose ends do not bracket a change each stop the run.
 
-The internal nodes of the stacked feedback devices settle through leakage alone, over microseconds. In a trial of this release on the DFF2 schematic at typ, the supply current still fell by 3.6% between 0.5 us and 1 us of hold. Each leakage state is therefore held for 50 us and read at 25 us and 50 us, and the run stops when the two readings differ by more than 2%.
+Both search windows move to earlier offsets by a fifth of the data ramp less the clock ramp. On the DFF2 schematic at typ, setup grows and hold shrinks by about that much with a slower data edge or a faster clock edge, and the window stays 512 ps wide, so a point 150 ps off that trend still lies inside it.
+
+The bits share the clock buffer, so what one bit does at the clock edge moves the other's figures. On the DFF2 schematic at typ, at the middle grid point, D0 searched alone with D1 held gave these setup and hold figures, against those with D1 searching its opposite edge in the same transients as the characteriser runs it:
+
+| Figure of D0 | D1 searching, ps | D1 held, ps |
+|---|---|---|
+| setup, capturing 1 | 44 | 48 |
+| hold, capturing 1 | -12 | -6 |
+| setup, capturing 0 | 74 | 72 |
+| hold, capturing 0 | 2 | -6 |
+
+Neither condition is the worse throughout, and searching each bit alone would double the cost of the constraints, so the tables hold the figures with both bits searching. The clock to Q and QN tables are taken with every bit capturing, which at 0.4 ns and 0.1 pF was up to 6 ps slower on the capture of 1 than with the other bit held, and at most 1.2 ps faster on the capture of 0.
+
+The internal nodes of the stacked feedback devices settle through leakage alone, over microseconds. In a trial of this release on the DFF2 schematic at typ, the supply current still fell by 3.6% between 0.5 us and 1 us of hold. Each leakage state is therefore held for 50 us and read at 25 us and 50 us, and the run stops when the two readings differ by more than 2%. The clock rises only with every D equal to its stored Q, so the stored bits stay put while the states follow each other, and the run stops when an output has left its level at the end of a hold.
+
+DFF2 takes a settle window of 4 ns. With 2 ns, the 0.1 pF output at slow was still switching at the end of the window, so the current read there as leakage was a switching current and the internal energy came out negative.
+
+On the DFF2 schematic test case, a corner plans 70 points, and took between 337 s and 375 s of ngspice at the three Liberty corners in the runs of this release on a shared machine, about 70% of it in the setup and hold searches.
 
 ## Tests
 
@@ -120,5 +144,6 @@ The project's tests hold the characteriser to figures found apart from it:
 | CCDOR8 pre-charge leakage, CCDREF leakage and the VREF capacitance, typical | a second deck with the fixture on its own supply, within 5% |
 | setup bisection on made-up trials | a bisection that never fails, one that fails at its early end, a figure just under the threshold and a trial off its midpoint must each stop the run |
 | slowest side state on made-up figures | the table takes the slowest of two states in both orders |
+| DFF2 setup of D0 rising at the middle grid point, typical, on the schematic | a deck written apart from the characteriser that moves the data edge in 2 ps steps over 24 ps around the figure, with D1 falling at its own figure as in the characteriser, within one step plus the bisection's 2 ps; the two data edges differ by 30 ps, so a swap or a factor of 2 fails |
 
 The comparison of INV_X4 with the kit's sg13g2_inv_4 is in `doc/compare/INV_X4.md`, which `python -m kodyn.compare` writes from both Liberty files.
