@@ -5,6 +5,7 @@ import pytest
 from conftest import CASES
 from kodyn import verilog
 from kodyn.characterise import cell, flop, liberty
+from kodyn.characterise.combinational import ramp
 from kodyn.characterise.corners import Corner
 from kodyn.characterise.deck import MeasureError, deck, moment
 from kodyn.characterise.model import Arc, Constraint, Flop, InputPin, Leakage, Result
@@ -148,9 +149,10 @@ def test_plan_holds_every_point_once():
     assert sum(label.startswith("arc.") for label in labels) == 5
     assert sum(label.startswith("idle.") for label in labels) == 5
     assert sum(label.startswith(("setup.", "hold.")) for label in labels) == 2 * 2 * 9
-    assert sum(label.startswith("reference.") for label in labels) == 2 * 9
+    assert sum(label.startswith("reference.") for label in labels) == 2 * 9 + 1
     assert sum(label.startswith("leak.") for label in labels) == 4
-    assert labels.index("pulse.high") > labels.index("reference.rise.0.0")
+    assert labels.index("pulse.high") == labels.index(flop.PULSE_REFERENCE) + 1
+    assert labels.index("pulse.low") == labels.index(flop.PULSE_REFERENCE) + 2
 
     # Each search reads the reference planned just before it
     for index, label in enumerate(labels):
@@ -158,6 +160,21 @@ def test_plan_holds_every_point_once():
             parts = label.split(".", 1)[1]
             before = [earlier for earlier in labels[:index] if earlier.startswith("reference.")]
             assert before[-1] == f"reference.{parts}"
+
+
+@pytest.mark.parametrize("kind", flop.PULSES)
+def test_pulse_search_at_its_slew(kind):
+    dut = load()
+    point = flop.pulse_point(dut, TYPICAL.vdd, kind)
+    search = point.searches[0]
+    full = ramp(flop.PULSE_SLEW_NS)
+    print(f"pulse {kind}: ramp {full * 1e12:.0f} ps, search from {search.passing * 1e12:.0f} to {search.failing * 1e12:.0f} ps")
+    assert search.full == pytest.approx(full)
+    assert full < search.failing < search.passing
+    assert search.passing - search.failing == pytest.approx(flop.PULSE_SPAN_NS * 1e-9)
+
+    # Watch the capture after the longest pulse for a whole window
+    assert point.stop > search.start + search.passing + full + flop.CONSTRAINT_WINDOW_NS * 1e-9
 
 
 def test_leakage_states_cover_clock_data_and_stored_bits():

@@ -41,9 +41,13 @@ HOLD_FAIL_NS = -0.25
 SHIFT_SHARE = 0.2
 
 # Pulse windows in ns; 8 steps over 512 ps resolve 2 ps
+# A scalar pulse width holds at one clock slew only. It is taken at 50 ps, where the Verilog model and
+# signoff's check read it; at slower edges the low pulse of DFF2 is shorter than the clock ramp itself.
+PULSE_SLEW_NS = 0.05
+PULSE_REFERENCE = "reference.pulse"
 PULSE_STEPS = 8
-PULSE_PASS_NS = 0.55
-PULSE_FAIL_NS = 0.038
+PULSE_SPAN_NS = 0.512
+PULSE_FAIL_NS = 0.005
 
 # A measure that fails leaves these values, which fail the trial
 NEVER = 1.0
@@ -379,23 +383,26 @@ def pulse_label(kind: str) -> str:
 
 def pulse_point(cell: Cell, vdd: float, kind: str) -> Point:
     """A high pulse ends edge B early; a low pulse starts edge B late after the clock falls from a long high."""
-    slew = cell.constraint_slews[0]
-    frame = constraint_frame(cell, slew, slew)
+    frame = constraint_frame(cell, PULSE_SLEW_NS, PULSE_SLEW_NS)
     full = frame.clock_full
     window = frame.window
+
+    # Keep the failing end a little longer than the ramp, so that the second edge starts after the first ends
+    failing = full + PULSE_FAIL_NS * NS
+    passing = failing + PULSE_SPAN_NS * NS
     waveforms = {}
     if kind == "high":
         lead = frame.clock(vdd)
         start, before, after = frame.b, vdd, 0.0
         ahead = frame.b
-        end = frame.b_end + window
+        end = frame.b + passing + full + 2 * window
         for pin in cell.bits:
             waveforms[pin] = data_ramps(vdd, not captured(cell, pin, "rise"), [frame.lead()])
     else:
         lead = [(0.0, 0.0), (frame.a, 0.0), (frame.a + frame.fast, vdd), (frame.b, vdd), (frame.b + full, 0.0)]
         start, before, after = frame.b, 0.0, vdd
         ahead = frame.b
-        end = frame.b + full + 2 * window
+        end = frame.b + passing + full + 2 * window
         for pin in cell.bits:
             waveforms[pin] = data_ramps(vdd, not captured(cell, pin, "rise"), [frame.lead()])
     tags = [search_tag(cell, pin) for pin in cell.bits]
@@ -403,7 +410,7 @@ def pulse_point(cell: Cell, vdd: float, kind: str) -> Point:
     for pin, tag in zip(cell.bits, tags):
         verdict += verdict_lines(tag, reference_tag(cell, pin), captured(cell, pin, "rise"), vdd)
     verdict.append("let pulse_pass = " + " * ".join(f"{tag}_pass" for tag in tags))
-    search = Search(cell.clock, start, full, before, after, PULSE_PASS_NS * NS, PULSE_FAIL_NS * NS, PULSE_STEPS,
+    search = Search(cell.clock, start, full, before, after, passing, failing, PULSE_STEPS,
                     "pass", 0.5,
                     name="pulse_", lead=lead, defaults=[line for tag in tags for line in defaults(tag)],
                     verdict=verdict,
@@ -556,8 +563,9 @@ def plan(cell: Cell, corner: Corner) -> list[Point]:
                 for kind in SEARCHES:
                     points.append(constraint_point(cell, vdd, kind, pairing, data_slew, clock_slew,
                                                    constraint_label(kind, pairing, data_number, clock_number)))
-                if (pairing, data_number, clock_number) == ("rise", 0, 0):
-                    points += [pulse_point(cell, vdd, kind) for kind in PULSES]
+
+    points.append(reference_point(cell, vdd, "rise", PULSE_SLEW_NS, PULSE_SLEW_NS, PULSE_REFERENCE))
+    points += [pulse_point(cell, vdd, kind) for kind in PULSES]
 
     for slew_number, slew in enumerate(cell.slews):
         points.append(idle_point(cell, vdd, slew, idle_label(slew_number)))
@@ -661,7 +669,9 @@ def constraints(cell: Cell, vdd: float, figures: dict) -> dict[str, list[Constra
 
 
 def pulses(cell: Cell, vdd: float, figures: dict) -> list[Constraint]:
-    reference = figures[reference_label("rise", 0, 0)]
+    reference = figures[PULSE_REFERENCE]
+    for pin in cell.bits:
+        check_reference(cell, reference, pin, captured(cell, pin, "rise"), vdd, PULSE_REFERENCE)
     found = []
     for kind, way in zip(PULSES, ("rise", "fall")):
         label = pulse_label(kind)

@@ -102,11 +102,11 @@ A flop takes `clock`, `bits` and `index.constraint_ns` in place of `functions`. 
 | CLK to Q and QN, both edges | one transient per table load, on every output, in which a first clock edge clocks in 0 on every bit and each table slew in turn captures 1 and then 0 |
 | Internal energy | energy from VDD over the window of edge B or C, less the settled leakage and the C·VDD² of the outputs that rise, shared out over the bits beyond the clock's idle energy; Q and QN of a bit switch in the same event, so both arcs carry its energy |
 | Setup and hold | by bisection with 8 steps over 512 ps, on the grid of data slew by clock slew, with the smallest load |
-| Minimum pulse width | by bisection with 8 steps over 512 ps, at the smallest constraint slew, with every bit capturing |
+| Minimum pulse width | by bisection with 8 steps over 512 ps, at 50 ps clock slew, with every bit capturing |
 | Pin capacitance and hidden energy | one transient per slew, in which each D rises and falls while CLK is high and then CLK falls and rises with every D equal to its Q; capacitance at the middle slew |
 | Leakage | every state of CLK, each D and each stored Q, reached by clocking in the stored bits and then holding each state of CLK and the data for 50 us in turn, one transient per stored state |
 
-A setup or hold point is where clock to Q has grown by 10% over its value with the data edge far from the clock edge. That reference is taken in the same deck at the same slews, with the data edge at least 0.5 ns ahead of the clock. A trial passes when Q and QN of the bit reach the captured level, cross their midpoint only once, and switch within 1.1 times their reference delays. Setup is the latest data edge before CLK that passes, and hold is the earliest return of D after CLK that still passes, both between 50% points. Either can be negative, and is written with its sign. Setup takes its name from the data edge before the clock, and hold from the edge of the return, so the hold of a captured 1 is the `fall_constraint`. A pulse width passes by the same rule, with the delay taken from the clock edge that captures.
+A setup or hold point is where clock to Q has grown by 10% over its value with the data edge far from the clock edge. That reference is taken in the same deck at the same slews, with the data edge at least 0.5 ns ahead of the clock. A trial passes when Q and QN of the bit reach the captured level, cross their midpoint only once, and switch within 1.1 times their reference delays. Setup is the latest data edge before CLK that passes, and hold is the earliest return of D after CLK that still passes, both between 50% points. Either can be negative, and is written with its sign. Setup takes its name from the data edge before the clock, and hold from the edge of the return, so the hold of a captured 1 is the `fall_constraint`. A pulse width passes by the same rule, with the delay taken from the clock edge that captures. The pulse widths are written as one value each, taken at 50 ps clock slew after a reference of their own at that slew, because that is the slew at which the Verilog model and signoff's arcs check read a scalar. Taken at the smallest constraint slew (20 ps), the high pulse of DFF2 at fast_1p32V_m40C was 134 ps, and signoff's check found the cell still failing at 140.7 ps with a 50 ps clock edge. At the middle constraint slew (150 ps) the low pulse at typ_1p20V_25C was shorter than the clock ramp itself, which a pulse between two full ramps cannot show.
 
 ngspice runs each bisection inside `.control`, and the reference delays pass to the searches as variables. The searches and their references run at a relative tolerance of 1e-3 instead of 1e-4, which halves their cost; against 1e-4 at 2 ps steps, setup and hold of this release's schematic at typ moved by up to 2 ps, one step of the search. A measure that fails leaves a value that fails the trial. Every bit searches in the same transients with its own bracket, and neighbouring bits capture opposite levels, so one transient serves both data edges. The characteriser reads every trial back, judges it again by the same rule and replays the bisection. A trial that ngspice judged differently, a trial off its midpoint, and a search whose ends do not bracket a change each stop the run.
 
@@ -127,7 +127,7 @@ The internal nodes of the stacked feedback devices settle through leakage alone,
 
 DFF2 takes a settle window of 4 ns. With 2 ns, the 0.1 pF output at slow was still switching at the end of the window, so the current read there as leakage was a switching current and the internal energy came out negative.
 
-On the DFF2 schematic test case, a corner plans 70 points, and took between 337 s and 375 s of ngspice at the three Liberty corners in the runs of this release on a shared machine, about 70% of it in the setup and hold searches.
+On the DFF2 schematic test case, a corner planned 70 points before the pulse widths got their own reference (71 now), and took between 337 s and 375 s of ngspice at the three Liberty corners in runs on a shared machine during this release, about 70% of it in the setup and hold searches.
 
 ## Tests
 
