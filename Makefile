@@ -8,8 +8,8 @@ export UV_CACHE_DIR := $(CURDIR)/.uv-cache
 export UV_PYTHON_DOWNLOADS := never
 export PYTHONPATH := $(CURDIR)
 # Cells drawn before their Liberty form exists get a model with no specify block
-TIMED := INV_X4 TAP FILL CCDREF CCDOR8
-UNTIMED := DFF2
+TIMED := INV_X4 TAP FILL CCDREF CCDOR8 DFF2
+UNTIMED :=
 CELLS := $(TIMED) $(UNTIMED)
 CELL ?=
 

@@ -2,7 +2,7 @@
 
 kodyn is a cell library for IHP SG13G2 built around the current-comparison domino (CCD) OR gate, together with the hit-detect block that uses it. The cells sit on a template of their own, 12 tracks high, which does not abut the kit's standard cells. Every cell is drawn from Python source with the kit's SG13_dev PCells, checked against a schematic that is kept apart from the layout, and judged by the project's sign-off command.
 
-This release holds the template, the LEF writer, the characteriser, the keeper bench and five cells. Every cell has its LEF, its Liberty at three corners and its Verilog model with a specify block. CCDOR8 and its bias cell CCDREF pass the drawn checks, the logic and Liberty checks and the keeper rows at every corner. Two items of signoff's arcs check on CCDOR8 stay open as faults of signoff itself, with an own test in their place. CCDOR16, the SFLD gates, the flops and the block follow. Everything that is not built yet is listed in `signoff/pending`.
+This release holds the template, the LEF writer, the characteriser, the keeper bench and six cells, which are the central five (CCDOR8, CCDREF, DFF2, INV_X4 and TAP) and FILL. Every cell has its LEF, its Liberty at three corners and its Verilog model with a specify block. CCDOR8 and its bias cell CCDREF pass the drawn checks, the logic and Liberty checks and the keeper rows at every corner. Two items of signoff's arcs check on CCDOR8 stay open as faults of signoff itself, with an own test in their place. DFF2, the dual-bit flop with one clock buffer, passes every check of `signoff` with its setup, hold, clock-to-output and pulse-width arcs. CCDOR16, the SFLD gates, DFF1, DFF4 and the block follow. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -40,10 +40,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the library is 
 | FILL | rails, NWell and pSD only | 1 | 2.42 | sg13g2_fill_1 | 1.81 | passes every check of `signoff` |
 | CCDOR8 | `Y = !CLK \| (A0 & ... & A7)`, CCD OR of active-low inputs | 19 | 45.97 | two sg13g2_nand4_1 into sg13g2_nor2_1 | 29.03 | passes every check of `signoff` but two arcs items, which stand open as faults of signoff with an own test in their place |
 | CCDREF | keeper bias VREF | 56 | 135.48 | none | | passes drc, abutment, lvs, pex, lef, original and liberty; the keeper bench stands in for its logic and arcs |
+| DFF2 | two rising-edge D flops with one clock buffer, `Q = D`, `QN = !D` | 33 | 79.83 | two sg13g2_dfrbpq_1 | 97.98 | passes every check of `signoff` |
 
 The kodyn areas are the figures `CELL.area_um2` of `signoff run signoff/kodyn.toml` in the CI runs of 2026-12-20 that added the cells. The kit area of CCDOR8's static equivalent is the sum of its three macros. The kit areas are the `SIZE` of each macro in the kit's `sg13g2_stdcell.lef`.
 
 INV_X4 has the kit's device sizes (4.48 um of pMOS and 2.96 um of nMOS) folded into two fingers, which the taller template allows. It is narrower than sg13g2_inv_4, and its area is 11% smaller. Its delay, slew, input capacitance and leakage are set against the kit cell's at typ_1p20V_25C in `doc/compare/INV_X4.md`, which `make` writes from both Liberty files. TAP is six sites wide because the kit's ntap1 PCell draws nBuLay around the tie, and rule NBL.b asks for 1.5 um between two such regions. The cell keeps half of that on every side, so that TAP cells may abut each other or stand in flipped rows above one another.
+
+`doc/dff2.md` describes DFF2: its ports, clock phases, device sizes, layout and timing, with the hold of every bit. `doc/compare/DFF2.md` sets it against two sg13g2_dfrbpq_1 at every Liberty corner.
 
 `doc/ccd.md` describes CCDOR8 and CCDREF: their ports, operation, device sizes with the ratios K and M, areas, keeper figures, timing and the sizing of the hold capacitor. `doc/keeper.md` describes the keeper bench. `doc/compare/CCDOR8.md` sets CCDOR8 against two sg13g2_nand4_1 into an sg13g2_nor2_1, timed by OpenSTA on the kit's Liberty, at every Liberty corner. At 1.2 V the static tree is the faster of the two.
 
@@ -57,7 +60,7 @@ You must place a TAP at least every `TAP_PITCH_MAX` along each row. The pitch co
 
 ## Layout
 
-Each cell has its own folder `cells/NAME` with its layout source (`NAME.py`), its schematic (`NAME.cdl`), its functional Verilog model (`NAME.v`) and its characterisation settings (`NAME.toml`). The layout source is a function that returns a gdsfactory component. Devices come from the kit's SG13_dev PCells, which are drawn in a separate KLayout layout, made static and copied into the cell as flat shapes. Their pin and label layers are dropped, so that only the cell's own labels name nets.
+Each cell has its own folder `cells/NAME` with its layout source (`NAME.py`), its schematic (`NAME.cdl`), its functional Verilog model (`NAME.v`) and its characterisation settings (`NAME.toml`). The layout source is a function that returns a gdsfactory component. DFF2's calls the flop family's generator in `kodyn/flop.py`, which takes the number of bits and every device width as parameters. Devices come from the kit's SG13_dev PCells, which are drawn in a separate KLayout layout, made static and copied into the cell as flat shapes. Their pin and label layers are dropped, so that only the cell's own labels name nets.
 
 Layer numbers are read from the layer table of ihp-gdsfactory 2.0.1 (its `layers.yaml`). The package itself is not imported, because the import builds every PDK cell (`python -c "from ihp.tech import LAYER"` took 41 s and 44 s on this machine on 2026-12-20). Where the table lacks a layer, the project's own map in `kodyn/layers.py` stands in. At present every layer is found in the table, and a test holds the two maps equal.
 
