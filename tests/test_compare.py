@@ -566,11 +566,12 @@ def test_pulse_width_over_the_load_fails():
         compare.flop_figures(flop_library(text), "DFF2")
 
 
-def test_flop_without_registers_fails():
+@pytest.mark.parametrize("kind, message", [("ff", "DFF2 has no ff group"), ("leakage_power", "no leakage_power")])
+def test_flop_without_a_group_fails(kind, message):
     library = flop_library()
     cell = library.one("cell", "DFF2")
-    cell.groups = [group for group in cell.groups if group.kind != "ff"]
-    with pytest.raises(compare.CompareError, match="DFF2 has no ff group"):
+    cell.groups = [group for group in cell.groups if group.kind != kind]
+    with pytest.raises(compare.CompareError, match=message):
         compare.flop_figures(library, "DFF2")
 
 
@@ -585,14 +586,6 @@ def test_register_without_one_output_fails(function, message):
     text = FLOP.read_text().replace('function : "IQ1";', f'function : "{function}";')
     with pytest.raises(compare.CompareError, match=message):
         compare.flop_figures(flop_library(text), "DFF2")
-
-
-def test_flop_without_leakage_fails():
-    library = flop_library()
-    cell = library.one("cell", "DFF2")
-    cell.groups = [group for group in cell.groups if group.kind != "leakage_power"]
-    with pytest.raises(compare.CompareError, match="no leakage_power"):
-        compare.flop_figures(library, "DFF2")
 
 
 @pytest.mark.parametrize("reverse", [False, True])
