@@ -41,14 +41,17 @@ class Cell:
         shift = db.Trans(to_dbu(x) - corner.x, to_dbu(y) - corner.y)
         placed = {layer: region.transformed(shift) for layer, region in drawn.items()}
 
-        # Keep diffusion off the side edges so that any neighbour abuts
-        margin = template.PACTIVE_SIDE_MARGIN if "pSD" in placed else template.ACTIVE_SIDE_MARGIN
-        active = bbox(placed["Activ"])
-        if active.left < margin - 1e-9 or active.right > self.width - margin + 1e-9:
-            raise ValueError(f"{name} diffusion from {active.left} to {active.right} um is within {margin} um of a side edge")
+        self.keep_off_sides(name, placed, "pSD" in placed)
         for layer, region in placed.items():
             self.region(layer, region)
         return placed
+
+    def keep_off_sides(self, name: str, placed: dict[str, db.Region], implant: bool) -> None:
+        """Refuse diffusion near a side edge, so that any neighbour abuts."""
+        margin = template.PACTIVE_SIDE_MARGIN if implant else template.ACTIVE_SIDE_MARGIN
+        active = bbox(placed["Activ"])
+        if active.left < margin - 1e-9 or active.right > self.width - margin + 1e-9:
+            raise ValueError(f"{name} diffusion from {active.left} to {active.right} um is within {margin} um of a side edge")
 
     def label(self, net: str, layer: str, x: float, y: float) -> None:
         index = self.component.kcl.layer(*LAYERS[layer + "text"])

@@ -235,11 +235,7 @@ class Flop:
                 moved = kept
             placed[layer] = moved
 
-        # Keep diffusion off the side edges
-        margin = template.PACTIVE_SIDE_MARGIN if kind == "pmos" else template.ACTIVE_SIDE_MARGIN
-        diffusion = bbox(placed["Activ"])
-        if diffusion.left < margin - 1e-9 or diffusion.right > self.cell.width - margin + 1e-9:
-            raise ValueError(f"{kind} diffusion from {diffusion.left} to {diffusion.right} um is within {margin} um of a side edge")
+        self.cell.keep_off_sides(kind, placed, kind == "pmos")
         for layer, region in placed.items():
             self.cell.region(layer, region)
         placed["strips"] = sorted((bbox(db.Region(polygon)) for polygon in placed["Metal1"].each_merged()), key=lambda box: box.left)

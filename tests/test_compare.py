@@ -267,14 +267,19 @@ def test_table_leaves_out_a_missing_idle_row():
     assert "| Evaluate delay against the tree's worst path (ps) | 500 | 200 | 2.50 |" in lines
 
 
-@pytest.fixture
-def libraries(tmp_path):
+def corner_libraries(source, tmp_path):
+    """One copy of a typical test-case Liberty per Liberty corner, with that corner's voltage and name."""
     folder = tmp_path / "lib"
     folder.mkdir()
     for corner in corners.pick(corners.LIBERTY):
-        text = CCD.read_text().replace("nom_voltage : 1.2;", f"nom_voltage : {corner.vdd:g};")
+        text = source.read_text().replace("nom_voltage : 1.2;", f"nom_voltage : {corner.vdd:g};")
         (folder / f"kodyn_{corner.name}.lib").write_text(text.replace("kodyn_typ_1p20V_25C", f"kodyn_{corner.name}"))
     return folder
+
+
+@pytest.fixture
+def libraries(tmp_path):
+    return corner_libraries(CCD, tmp_path)
 
 
 def run(monkeypatch, tmp_path, *arguments) -> int:
@@ -611,12 +616,7 @@ def test_bit_count_against_the_kit_is_checked(monkeypatch):
 
 @pytest.fixture
 def flop_libraries(tmp_path):
-    folder = tmp_path / "lib"
-    folder.mkdir()
-    for corner in corners.pick(corners.LIBERTY):
-        text = FLOP.read_text().replace("nom_voltage : 1.2;", f"nom_voltage : {corner.vdd:g};")
-        (folder / f"kodyn_{corner.name}.lib").write_text(text.replace("kodyn_typ_1p20V_25C", f"kodyn_{corner.name}"))
-    return folder
+    return corner_libraries(FLOP, tmp_path)
 
 
 def test_flop_page_at_every_corner(flop_libraries, tmp_path, monkeypatch):

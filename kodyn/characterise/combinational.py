@@ -78,6 +78,14 @@ def measures(pin: str, output: str, vdd: float, edge: Edge) -> list[str]:
 FIGURES = ("delay", "slew", "charge", "input", "settled", "level")
 
 
+def volts(value: bool, vdd: float) -> float:
+    return vdd if value else 0.0
+
+
+def middle(values: list[float]) -> float:
+    return values[len(values) // 2]
+
+
 def level(value: bool, vdd: float) -> list[tuple[float, float]]:
     volts = vdd if value else 0.0
     return [(0.0, volts), (1.0, volts)]

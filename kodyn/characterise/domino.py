@@ -2,7 +2,8 @@
 
 from kodyn.characterise.cell import Cell
 from kodyn.characterise.combinational import (FIGURES, NS, PF, START_NS, TAIL_NS, Edge,
-                                              check_level, edge_energy, edges, level, measures, ramp, slowest)
+                                              check_level, edge_energy, edges, level, measures, middle, ramp, slowest,
+                                              volts)
 from kodyn.characterise.corners import Corner
 from kodyn.characterise.deck import MeasureError, Point, Search, number, probe_pin, replay, source
 from kodyn.characterise.logic import condition, states
@@ -67,14 +68,6 @@ class Roles:
             if self.function({**state, self.clock: True}) == self.precharged:
                 raise MeasureError(f"state {name} of {', '.join(self.data)} does not evaluate")
         return found
-
-
-def volts(value: bool, vdd: float) -> float:
-    return vdd if value else 0.0
-
-
-def middle(values: list[float]) -> float:
-    return values[len(values) // 2]
 
 
 # Clock arcs

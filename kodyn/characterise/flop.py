@@ -3,7 +3,8 @@
 from dataclasses import dataclass
 
 from kodyn.characterise.cell import Cell
-from kodyn.characterise.combinational import DELAY, NS, PF, SLEW_HIGH, SLEW_LOW, START_NS, TAIL_NS, ramp
+from kodyn.characterise.combinational import (DELAY, NS, PF, SLEW_HIGH, SLEW_LOW, START_NS, TAIL_NS, middle,
+                                              ramp, volts)
 from kodyn.characterise.corners import Corner
 from kodyn.characterise.deck import MeasureError, Point, Search, moment, number, replay, source
 from kodyn.characterise.logic import condition, states
@@ -58,14 +59,6 @@ HOLD_NS = 50000.0
 HOLD_STEP = 2e-6
 SETTLED_SHARE = 0.02
 SETTLED_FLOOR = 1e-12
-
-
-def volts(value: bool, vdd: float) -> float:
-    return vdd if value else 0.0
-
-
-def middle(values: list[float]) -> float:
-    return values[len(values) // 2]
 
 
 @dataclass

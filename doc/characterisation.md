@@ -106,13 +106,13 @@ A flop takes `clock`, `bits` and `index.constraint_ns` in place of `functions`. 
 | Pin capacitance and hidden energy | one transient per slew, in which each D rises and falls while CLK is high and then CLK falls and rises with every D equal to its Q; capacitance at the middle slew |
 | Leakage | every state of CLK, each D and each stored Q, reached by clocking in the stored bits and then holding each state of CLK and the data for 50 us in turn, one transient per stored state |
 
-A setup or hold point is where clock to Q has grown by 10% over its value with the data edge far from the clock edge. That reference is taken in the same deck at the same slews, with the data edge at least 0.5 ns ahead of the clock. A trial passes when Q and QN of the bit reach the captured level, cross their midpoint only once, and switch within 1.1 times their reference delays. Setup is the latest data edge before CLK that passes, and hold is the earliest return of D after CLK that still passes, both between 50% points. Either can be negative, and is written with its sign. Setup takes its name from the data edge before the clock, and hold from the edge of the return, so the hold of a captured 1 is the `fall_constraint`. A pulse width passes by the same rule, with the delay taken from the clock edge that captures. The pulse widths are written as one value each, taken at 50 ps clock slew after a reference of their own at that slew, because that is the slew at which the Verilog model and signoff's arcs check read a scalar. Taken at the smallest constraint slew (20 ps), the high pulse of DFF2 at fast_1p32V_m40C was 134 ps, and signoff's check found the cell still failing at 140.7 ps with a 50 ps clock edge. At the middle constraint slew (150 ps) the low pulse at typ_1p20V_25C was shorter than the clock ramp itself, which a pulse between two full ramps cannot show.
+A setup or hold point is where clock to Q has grown by 10% over its value with the data edge far from the clock edge. That reference is taken in the same deck at the same slews, with the data edge at least 0.5 ns ahead of the clock. A trial passes when Q and QN of the bit reach the captured level, cross their midpoint only once, and switch within 1.1 times their reference delays. Setup is the latest data edge before CLK that passes, and hold is the earliest return of D after CLK that still passes, both between 50% points. Either can be negative, and is written with its sign. Setup takes its name from the data edge before the clock, and hold from the edge of the return, so the hold of a captured 1 is the `fall_constraint`. A pulse width passes by the same rule, with the delay taken from the clock edge that captures. The pulse widths are written as one value each, taken at 50 ps clock slew after a reference of their own at that slew, because that is the slew at which the Verilog model and signoff's arcs check read a scalar. Taken at the smallest constraint slew (20 ps), the high pulse of DFF2 at fast_1p32V_m40C was 134 ps, and signoff's check, in a full run on 2026-12-20 before the final commit of this release, found the cell still failing at 140.7 ps with a 50 ps clock edge. At the middle constraint slew (150 ps) the low pulse at typ_1p20V_25C was shorter than the clock ramp itself, which a pulse between two full ramps cannot show.
 
 ngspice runs each bisection inside `.control`, and the reference delays pass to the searches as variables. The searches and their references run at a relative tolerance of 1e-3 instead of 1e-4, which halves their cost; against 1e-4 at 2 ps steps, setup and hold of this release's schematic at typ moved by up to 2 ps, one step of the search. A measure that fails leaves a value that fails the trial. Every bit searches in the same transients with its own bracket, and neighbouring bits capture opposite levels, so one transient serves both data edges. The characteriser reads every trial back, judges it again by the same rule and replays the bisection. A trial that ngspice judged differently, a trial off its midpoint, and a search whose ends do not bracket a change each stop the run.
 
 Both search windows move to earlier offsets by a fifth of the data ramp less the clock ramp. On the DFF2 schematic at typ, setup grows and hold shrinks by about that much with a slower data edge or a faster clock edge, and the window stays 512 ps wide, so a point 150 ps off that trend still lies inside it.
 
-The bits share the clock buffer, so what one bit does at the clock edge moves the other's figures. On the DFF2 schematic at typ, at the middle grid point, D0 searched alone with D1 held gave these setup and hold figures, against those with D1 searching its opposite edge in the same transients as the characteriser runs it:
+The bits share the clock buffer, so what one bit does at the clock edge moves the other's figures. In runs of the characteriser on the DFF2 schematic test case (tests/cases/characterise/extracted/DFF2.spice) at typ on 2026-12-20, at the middle grid point, D0 searched alone with D1 held gave these setup and hold figures, against those with D1 searching its opposite edge in the same transients as the characteriser runs it:
 
 | Figure of D0 | D1 searching, ps | D1 held, ps |
 |---|---|---|

@@ -25,7 +25,7 @@ Two inverters in series make the clock phases from CLK. The first drives CKN and
 | M, MB | master node and its inverse |
 | S, SB | slave node (the polarity of D) and its inverse |
 
-The two phases overlap at the rising edge of CLK. CKN falls one inverter delay after CLK rises, and CKP rises one inverter delay after that, so for that time both phases are low and the pMOS devices of both transmission gates conduct. A D that falls just after the edge can then pull the master node up through the master's pMOS, and the old value is lost. The design keeps that race harmless in two ways. The second clock inverter is wider than the first (1.2/0.6 against 0.6/0.3 um), which keeps the overlap short, and the input inverter has a minimum pMOS (0.15 um), which delays a rising DB by more than the overlap. In a schematic probe with 2 fF of wiring on each clock phase and 0.5 fF on every other internal net, a 0.30 um input pMOS gave a hold of about +10 ps for falling data at sf_1p20V_125C, and the 0.15 um pMOS moved it to about -6 ps. The hold of every bit after extraction is in the table under Timing.
+The two phases overlap at the rising edge of CLK. CKN falls one inverter delay after CLK rises, and CKP rises one inverter delay after that, so for that time both phases are low and the pMOS devices of both transmission gates conduct. A D that falls just after the edge can then pull the master node up through the master's pMOS, and the old value is lost. The design keeps that race harmless in two ways. The second clock inverter is wider than the first (1.2/0.6 against 0.6/0.3 um), which keeps the overlap short, and the input inverter has a minimum pMOS (0.15 um), which delays a rising DB by more than the overlap. In a schematic probe run on 2026-12-20 with 2 fF of wiring on each clock phase and 0.5 fF on every other internal net, a 0.30 um input pMOS gave a hold of about +10 ps for falling data at sf_1p20V_125C, and the 0.15 um pMOS moved it to about -6 ps. The hold of every bit after extraction is in the table under Timing.
 
 ## Device sizes
 
@@ -49,6 +49,8 @@ Sizes are W in um, with L = 0.13 um and one finger for every device. Bit 1 repea
 
 DFF2 is drawn by the flop family's generator in `kodyn/flop.py`, which takes the number of bits and every device width as parameters, so DFF1 and DFF4 will come from the same source. The cell has one pMOS row under the VDD rail and one nMOS row over the VSS rail, with one poly column for each pMOS and nMOS pair and shared diffusion along each row. The clock buffer stands in the middle of the cell, and bit 0 is mirrored to its left, so that each bit has its input beside the buffer and its outputs at the outer end. CKN and CKP run across the cell on Metal1 between the rows, and a vertical Metal2 strap joins each drain net from one row to the other. The signal pins are on Metal1 at crossings of the horizontal and vertical tracks, and no Metal2 lies on the vertical track of a pin. The cell uses no Metal3, so the VREF stripe of a block may run over it.
 
+The DFF2 figures are signoff's `DFF2.area_um2` in the CI run of 16db9fd, and the kit's is twice the `SIZE` of sg13g2_dfrbpq_1 in the kit's `sg13g2_stdcell.lef`.
+
 | Figure | DFF2 | Two sg13g2_dfrbpq_1 |
 |---|---|---|
 | Sites | 33 | |
@@ -57,11 +59,11 @@ DFF2 is drawn by the flop family's generator in `kodyn/flop.py`, which takes the
 
 ## Timing
 
-The Liberty gives every arc of DFF2 at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and `doc/compare/DFF2.md` sets the main figures against two sg13g2_dfrbpq_1 at each of those corners. A setup or hold point is the data edge, against the 50% point of the rising CLK edge, at which clock-to-Q has grown by 10% over its value with the data edge far from the clock. Both Q and QN of the bit must reach the captured level within that growth. Setup and hold come from the characteriser's bisection on a 3 by 3 grid of data slew by clock slew, with both bits capturing opposite levels in the same cycle (see `doc/characterisation.md`, section Flops).
+Unless a figure here names another run, it comes from the Liberty committed with this release, which the CI run of 16db9fd characterised again and found equal. The Liberty gives every arc of DFF2 at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C, and `doc/compare/DFF2.md` sets the main figures against two sg13g2_dfrbpq_1 at each of those corners. A setup or hold point is the data edge, against the 50% point of the rising CLK edge, at which clock-to-Q has grown by 10% over its value with the data edge far from the clock. Both Q and QN of the bit must reach the captured level within that growth. Setup and hold come from the characteriser's bisection on a 3 by 3 grid of data slew by clock slew, with both bits capturing opposite levels in the same cycle (see `doc/characterisation.md`, section Flops).
 
 The minimum pulse widths of CLK are one value each, taken at 50 ps clock slew, which is where the Verilog model and signoff read them. At typ they are 214 ps high and 204 ps low. If your clock edge is slower than 50 ps, allow a longer pulse than the Liberty states, because a slower edge leaves less of the pulse beyond the switching point.
 
-QN switches before Q, because it is one stage after the slave node and Q is two. At typ, 50 ps clock slew and 10 fF, CLK to QN is 293 ps rising and 303 ps falling, against 356 ps and 340 ps to Q, so the CCD gates of the block, which take QN, see the earlier edge. Both are slower than the kit's flop (198 ps and 191 ps to Q). The clock buffer, the slave gate and the output stages are close to minimum size, and the extraction adds 27.9 fF of wiring, most of it on the clock phases that run across the cell.
+QN switches before Q, because it is one stage after the slave node and Q is two. At typ, 50 ps clock slew and 10 fF, CLK to QN is 293 ps rising and 303 ps falling, against 356 ps and 340 ps to Q, so the CCD gates of the block, which take QN, see the earlier edge. Both are slower than the kit's flop (198 ps and 191 ps to Q). The clock buffer, the slave gate and the output stages are close to minimum size, and the extraction adds 27.9 fF of wiring (signoff's `DFF2.wiring_fF` in the same CI run), most of it on the clock phases that run across the cell.
 
 The hold of each bit at 50 ps data slew and 50 ps clock slew is given below. A rising return is D rising back after a captured 0 (the rise_constraint of hold_rising), and a falling return is D falling back after a captured 1. The three Liberty corners are the committed Liberty. The cross corners come from a run of the same characteriser on the same extracted netlist at fs_1p20V_125C and sf_1p20V_125C on 2026-12-20, whose Liberty is not committed because OpenSTA does not time the block there.
 
