@@ -7,7 +7,11 @@ set period 10
 set liberty lib/kodyn_$corner.lib
 set netlist $block_dir/6_final.v
 set parasitics $block_dir/6_final.spef
-set report_dir $block_dir/timing
+if {[info exists ::env(REPORT_DIR)]} {
+  set report_dir $::env(REPORT_DIR)
+} else {
+  set report_dir $block_dir/timing
+}
 set report_file $report_dir/$corner.rpt
 set path_fields {slew cap input_pins}
 

@@ -72,13 +72,13 @@ def version() -> str:
     return text
 
 
-def run(script: Path, folder: Path, settings: dict[str, str]) -> str:
-    """Run one Tcl script in its folder and return what OpenSTA printed; the log stays in the folder."""
+def run(script: Path, folder: Path, settings: dict[str, str], cwd: Path | None = None) -> str:
+    """Run one Tcl script in its folder, or in cwd, and return what OpenSTA printed; the log stays in the folder."""
     command = [binary(), "-no_init", "-no_splash", "-exit", str(script)]
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "sta.log"
     try:
-        done = subprocess.run(command, cwd=folder, env={**os.environ, **settings},
+        done = subprocess.run(command, cwd=cwd or folder, env={**os.environ, **settings},
                               capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise StaError(f"{script.name} took longer than {TIMEOUT_S} s in {folder}") from None
