@@ -13,6 +13,15 @@ if {[info exists ::env(REPORT_DIR)]} {
   set report_dir $block_dir/timing
 }
 set report_file $report_dir/$corner.rpt
+
+# Take net loads in place of the parasitics when given
+# The path bench loads each net with its wiring from signoff's extraction, so that OpenSTA and ngspice see one layout.
+if {[info exists ::env(LOADS)]} {
+  set parasitics $::env(LOADS)
+  set parasitics_kind "net loads"
+} else {
+  set parasitics_kind SPEF
+}
 set path_fields {slew cap input_pins}
 
 # Bisect the period between these bounds in a fixed number of steps
@@ -62,7 +71,11 @@ puts "timing: $corner from $liberty, $netlist and $parasitics"
 read_liberty $liberty
 read_verilog $netlist
 link_design $design
-read_spef $parasitics
+if {$parasitics_kind eq "SPEF"} {
+  read_spef $parasitics
+} else {
+  source $parasitics
+}
 clock_at $period
 
 # Drive every input with a 50 ps ramp
@@ -71,7 +84,7 @@ set input_slew 0.05
 set_input_transition $input_slew [all_inputs]
 
 set report "# Timing of $design at $corner\n"
-append report "liberty: $liberty\nnetlist: $netlist\nparasitics: $parasitics\n"
+append report "liberty: $liberty\nnetlist: $netlist\nparasitics: $parasitics ($parasitics_kind)\n"
 append report "clock: clk, period $period ns, propagated, inputs driven with a $input_slew ns transition\n"
 
 # Count the linked instances
@@ -91,38 +104,50 @@ foreach master [lsort [dict keys $masters]] {
 # Check the parasitics reach every net that has a load
 # VDD, VSS and VREF are supply nets of the power grid, which OpenRCX leaves out, and carry no arc.
 set supplies {VDD VSS VREF}
-set annotation [capture {report_parasitic_annotation -report_unannotated}]
-append report [section "Parasitic annotation"] $annotation
-set listing ""
-foreach line [split $annotation "\n"] {
-  if {[regexp {^Found (\d+) (unannotated|partially unannotated) drivers\.$} $line -> count listing]} {
-    if {$listing eq "partially unannotated" && $count > 0} {
-      error "timing: $corner: $count drivers are only partly covered by $parasitics"
+if {$parasitics_kind ne "SPEF"} {
+  append report [section "Net loads"]
+  foreach net [get_nets *] {
+    set name [get_full_name $net]
+    set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
+    if {$name ni $supplies && [llength $loads] > 0 && $name ni $::loaded_names} {
+      error "timing: $corner: $name drives [llength $loads] loads with no entry in $parasitics"
     }
-    continue
   }
-  set driver [string trim $line]
-  if {$driver eq ""} {
-    continue
-  }
-  if {$listing ne "unannotated"} {
-    error "timing: $corner: unexpected line '$line' in the parasitic annotation"
-  }
+  append report "$::loaded_nets nets loaded from $parasitics\n"
+} else {
+  set annotation [capture {report_parasitic_annotation -report_unannotated}]
+  append report [section "Parasitic annotation"] $annotation
+  set listing ""
+  foreach line [split $annotation "\n"] {
+    if {[regexp {^Found (\d+) (unannotated|partially unannotated) drivers\.$} $line -> count listing]} {
+      if {$listing eq "partially unannotated" && $count > 0} {
+        error "timing: $corner: $count drivers are only partly covered by $parasitics"
+      }
+      continue
+    }
+    set driver [string trim $line]
+    if {$driver eq ""} {
+      continue
+    }
+    if {$listing ne "unannotated"} {
+      error "timing: $corner: unexpected line '$line' in the parasitic annotation"
+    }
 
-  # Find the driver's net, through its pin or, for a port, by its name
-  # An unconnected pin has no net, which the Tcl binding returns as NULL.
-  set pin [get_pins -quiet $driver]
-  if {$pin ne ""} {
-    set net [$pin net]
-  } else {
-    set net [get_nets -quiet $driver]
-  }
-  if {$net eq "NULL" || $net eq "" || [get_full_name $net] in $supplies} {
-    continue
-  }
-  set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
-  if {[llength $loads] > 0} {
-    error "timing: $corner: $driver drives [llength $loads] loads on [get_full_name $net] with no parasitics"
+    # Find the driver's net, through its pin or, for a port, by its name
+    # An unconnected pin has no net, which the Tcl binding returns as NULL.
+    set pin [get_pins -quiet $driver]
+    if {$pin ne ""} {
+      set net [$pin net]
+    } else {
+      set net [get_nets -quiet $driver]
+    }
+    if {$net eq "NULL" || $net eq "" || [get_full_name $net] in $supplies} {
+      continue
+    }
+    set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
+    if {[llength $loads] > 0} {
+      error "timing: $corner: $driver drives [llength $loads] loads on [get_full_name $net] with no parasitics"
+    }
   }
 }
 

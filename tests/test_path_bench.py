@@ -1,14 +1,19 @@
 """Path bench tests."""
 
 import dataclasses
+import os
 import re
+import shutil
+import subprocess
 import tomllib
+from pathlib import Path
 
 import pytest
 
 from conftest import CASES, ROOT
 from kodyn.benches import path
 from kodyn.benches.path import Comparison, PathError
+from kodyn import timing
 from kodyn.timing import TimingError
 
 FOLDER = CASES / "path"
@@ -317,27 +322,48 @@ def test_ports_of_the_block():
 # Drive the block
 
 def test_sequence_holds_each_input_low_once():
-    values = path.timed_sequence()
-    assert values[:3] == [0, 0x0101, 0x0202] and values[-2:] == [0, 0xFFFF]
+    values = path.timed_sequence(0)
+    assert values[:3] == [0, 0x0202, 0x0404] and values[-4:] == [0x0101, 0x0100, 0, 0xFFFF]
     found = wiring()
     low = path.evaluations(values, path.gate_bits(found, "gate_low"))
     high = path.evaluations(values, path.gate_bits(found, "gate_high"))
-    assert low == [(f"A{pin}", 25.0 + 10 * pin) for pin in range(8)]
+    assert low == [(f"A{(pin + 1) % 8}", 25.0 + 10 * pin) for pin in range(8)]
     assert high == low
-    assert path.stop_ns(values) == 120.0
+    assert path.stop_ns(values) == 130.0
 
 
 def test_sequence_missing_an_input_fails():
-    values = path.timed_sequence()
+    values = path.timed_sequence(0)
     values.remove(path.one_hot(3))
     with pytest.raises(PathError, match="A3"):
         path.evaluations(values, path.gate_bits(wiring(), "gate_low"))
 
 
-@pytest.mark.parametrize("bit, edge, when", [(0, "rise", 30.0), (0, "fall", 20.0), (7, "rise", 100.0),
-                                             (15, "fall", 90.0)])
+@pytest.mark.parametrize("bit, edge, when", [(0, "rise", 100.0), (0, "fall", 90.0), (9, "rise", 30.0),
+                                             (9, "fall", 20.0), (7, "rise", 90.0), (8, "rise", 110.0),
+                                             (15, "fall", 80.0)])
 def test_launch_edge_of_each_qn(bit, edge, when):
-    assert path.moves(path.timed_sequence(), bit, edge) == when
+    assert path.moves(path.timed_sequence(0), bit, edge) == when
+
+
+@pytest.mark.parametrize("bit", [0, 5, 8, 15])
+def test_launch_edge_is_quiet(bit):
+    values = path.timed_sequence(bit)
+    when = path.moves(values, bit, "rise")
+    path.quiet(values, bit, when)
+    print(f"path test: QN of d[{bit}] rises alone at {when:g} ns")
+
+
+def test_launch_edge_with_a_neighbour_moving_fails():
+    values = [0, 0x0001, 0x0002, 0, path.PARKED]
+    when = path.moves(values, 0, "rise")
+    with pytest.raises(PathError, match=r"d\[1\] also move"):
+        path.quiet(values, 0, when)
+
+
+def test_sequence_of_no_bit_fails():
+    with pytest.raises(PathError, match="no bit 16"):
+        path.timed_sequence(16)
 
 
 def test_qn_that_never_moves_fails():
@@ -347,9 +373,10 @@ def test_qn_that_never_moves_fails():
 
 def test_plan_of_the_typical_report():
     clock, launch = segments()
-    found = path.plan(clock, launch, wiring(), path.timed_sequence())
-    assert (found.clock_net, found.launch_net, found.launch_edge) == ("domino_lo_n", "qn[0]", 30.0)
-    assert [pin for pin, _ in found.cycles] == [f"A{pin}" for pin in range(8)]
+    found = path.plan(clock, launch, wiring())
+    assert (found.clock_net, found.launch_net, found.launch_edge) == ("domino_lo_n", "qn[0]", 100.0)
+    assert sorted(pin for pin, _ in found.cycles) == [f"A{pin}" for pin in range(8)]
+    assert found.values == path.timed_sequence(0)
 
 
 def ramp_points(wave: str) -> list[tuple[float, float]]:
@@ -358,31 +385,31 @@ def ramp_points(wave: str) -> list[tuple[float, float]]:
 
 
 def test_clock_and_data_ramps():
-    values = path.timed_sequence()
+    values = path.timed_sequence(0)
     clock = ramp_points(path.clock_wave(values, VDD))
     assert clock[0] == (0.0, VDD)
     times = [when for when, _ in clock]
     assert times == sorted(times)
     falls = [(start, end) for (start, high), (end, low) in zip(clock, clock[1:]) if high == VDD and low == 0.0]
-    assert [round((start + end) / 2, 6) for start, end in falls] == [5.0 + 10 * number for number in range(11)]
+    assert [round((start + end) / 2, 6) for start, end in falls] == [5.0 + 10 * number for number in range(12)]
     rise_20_80 = 0.6 * (falls[0][1] - falls[0][0])
     print(f"path test: the clock ramp takes {rise_20_80 * 1000:.2f} ps from 20% to 80%")
     assert rise_20_80 == pytest.approx(0.05, abs=1e-5)
     data = ramp_points(path.data_wave(values, 0, VDD))
-    assert [round((start + end) / 2, 6) for (start, _), (end, _) in zip(data[1::2], data[2::2])] == [17.5, 27.5, 107.5]
+    assert [round((start + end) / 2, 6) for (start, _), (end, _) in zip(data[1::2], data[2::2])] == [87.5, 97.5, 117.5]
 
 
 def test_parked_only_run():
     values = path.parked_sequence()
     assert values == [0, 0xFFFF] and path.stop_ns(values) == 30.0
-    assert values == path.timed_sequence()[-2:]
+    assert values == path.timed_sequence(0)[-2:]
 
 
 def test_deck_of_the_block():
     setup = path.Setup(TYPICAL, VDD, FOLDER, FOLDER / "bus.spice", FOLDER / "header.spice", FOLDER)
     ports = ["clk", *(f"d_{bit}_" for bit in range(16)), "hit_lo_n", "hit_hi_n", "VDD", "VSS"]
-    text = path.deck(setup, FOLDER / "bus.spice", ports, path.timed_sequence(), ["v(clk)", LAUNCH_NET, "i(vdd)"])
-    assert ".option klu" in text and "tran 20p 120n" in text
+    text = path.deck(setup, FOLDER / "bus.spice", ports, path.timed_sequence(0), ["v(clk)", LAUNCH_NET, "i(vdd)"])
+    assert ".option klu" in text and "tran 20p 130n" in text
     assert f"wrdata path.txt v(clk) {LAUNCH_NET} i(vdd)" in text
     assert f"xblock clk {' '.join(f'd_{bit}_' for bit in range(16))} hit_lo_n hit_hi_n vdd 0 central_five" in text
 
@@ -495,3 +522,96 @@ def test_incomplete_signoff_environment_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert path.main([]) == 1
     assert "incomplete" in capsys.readouterr().err
+
+
+# Load the routed nets from the extraction
+
+LOADS = FOLDER / "loads"
+
+
+def ring_loads(block: str = "block.spice", cells: tuple[str, ...] = ("INVX",)) -> dict[str, float]:
+    text = (LOADS / "ring.v").read_text()
+    netlists = {cell: (LOADS / f"{cell}.spice").read_text() for cell in cells}
+    return path.wiring_loads((LOADS / block).read_text(), netlists, path.connections(text), path.masters(text))
+
+
+def test_wiring_loads_by_hand():
+    # a: 3 + 1 + 0.5 fF in the block, less 0.4 + 0.5 fF of u1/Y and 0.2 fF of u2/A
+    # b: 1 + 2 fF in the block, less 0.2 fF of u1/A and 0.9 fF of u2/Y
+    found = ring_loads()
+    print(f"path test: a {found['a'] * 1e15:.4f} fF, b {found['b'] * 1e15:.4f} fF")
+    assert found == {"a": pytest.approx(3.4e-15), "b": pytest.approx(1.9e-15)}
+
+
+def test_wiring_below_the_cells_own_fails():
+    with pytest.raises(PathError, match="net a has 0.1 fF in the block, less than the 1.1 fF"):
+        ring_loads("short.spice")
+
+
+def test_wiring_loads_without_a_cell_netlist_fails():
+    with pytest.raises(PathError, match="no extracted netlist of INVX"):
+        ring_loads(cells=())
+
+
+@pytest.mark.parametrize("name, message", [("bare.spice", "no capacitor"), ("garbled.spice", "unreadable capacitor")])
+def test_wiring_loads_of_a_bare_or_garbled_netlist_fails(name, message):
+    with pytest.raises(PathError, match=message):
+        ring_loads(name)
+
+
+def test_loads_script():
+    text = path.loads_script({"qn[0]": 6.073e-15, "clk": 25.821e-15})
+    assert "wire_load {clk} 0.025821\nwire_load {qn[0]} 0.006073\n" in text
+    assert 'error "loads: $name matches [llength $found] nets"' in text
+
+
+def timed_with(folder, loads: Path | None):
+    command = [path.sta.binary(), "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "timing.tcl")]
+    settings = {**os.environ, "CORNER": TYPICAL, "BLOCK_DIR": str(folder), "REPORT_DIR": str(folder / "timing")}
+    if loads is not None:
+        settings["LOADS"] = str(loads)
+    done = subprocess.run(command, cwd=ROOT, env=settings, capture_output=True, text=True, timeout=120)
+    print(done.stdout + done.stderr)
+    return done
+
+
+def spef_totals(text: str) -> dict[str, float]:
+    return {match.group(1): float(match.group(2)) * 1e-12 for match in re.finditer(r"\*D_NET (\S+) (\S+)", text)}
+
+
+def test_loads_give_the_period_of_the_same_lumped_spef(tmp_path):
+    folder = tmp_path / "block"
+    shutil.copytree(CASES / "timing" / "tiny", folder)
+    assert timed_with(folder, None).returncode == 0
+    spef = timing.read(folder / "timing" / f"{TYPICAL}.rpt", TYPICAL)
+
+    loads = folder / "loads.tcl"
+    loads.write_text(path.loads_script(spef_totals((folder / "6_final.spef").read_text())))
+    (folder / "timing" / f"{TYPICAL}.rpt").unlink()
+    assert timed_with(folder, loads).returncode == 0
+    found = timing.read(folder / "timing" / f"{TYPICAL}.rpt", TYPICAL)
+    print(f"path test: shortest period {spef.shortest_period} ns from the SPEF, {found.shortest_period} ns from loads")
+    assert found.shortest_period == pytest.approx(spef.shortest_period, abs=0.001)
+    assert found.hold_slack == pytest.approx(spef.hold_slack, abs=0.001)
+
+
+def test_loads_missing_a_net_fail(tmp_path):
+    folder = tmp_path / "block"
+    shutil.copytree(CASES / "timing" / "tiny", folder)
+    totals = spef_totals((folder / "6_final.spef").read_text())
+    del totals["domino_n"]
+    loads = folder / "loads.tcl"
+    loads.write_text(path.loads_script(totals))
+    done = timed_with(folder, loads)
+    assert done.returncode != 0 and "domino_n drives 2 loads with no entry" in done.stdout
+    assert not (folder / "timing" / f"{TYPICAL}.rpt").exists()
+
+
+def test_loads_naming_no_net_fail(tmp_path):
+    folder = tmp_path / "block"
+    shutil.copytree(CASES / "timing" / "tiny", folder)
+    totals = spef_totals((folder / "6_final.spef").read_text()) | {"nokit_net": 1e-15}
+    loads = folder / "loads.tcl"
+    loads.write_text(path.loads_script(totals))
+    done = timed_with(folder, loads)
+    assert done.returncode != 0 and "loads: nokit_net matches 0 nets" in done.stdout

@@ -53,6 +53,10 @@ CLOCK_VECTOR = "v(clk)"
 SUPPLY_VECTOR = "i(vdd)"
 SUPPLY = "vdd"
 
+LOADS = "loads.tcl"
+CELLS = ROOT / "build" / "extracted"
+SUPPLIES = {"vdd", "vss", "vref"}
+
 MISSING = re.compile(r"is not available or has zero length")
 BRACKET = re.compile(r"(?<!\S)([^\s\[\]]+)\[(\d+)\](?!\S)")
 COMMENT = re.compile(r"\s*\*")
@@ -104,12 +108,22 @@ def flatten(text: str) -> str:
 
 def connections(text: str, module: str = CELL) -> dict[str, dict[str, str]]:
     """Each instance's connected pins and their nets."""
+    return {name: pins for name, (_, pins) in instances(text, module).items()}
+
+
+def masters(text: str, module: str = CELL) -> dict[str, str]:
+    """Each instance's cell."""
+    return {name: master for name, (master, _) in instances(text, module).items()}
+
+
+def instances(text: str, module: str = CELL) -> dict[str, tuple[str, dict[str, str]]]:
+    """Each instance's cell, connected pins and their nets."""
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
     text = re.sub(r"//[^\n]*", "", text)
     match = re.search(rf"\bmodule\s+{re.escape(module)}\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, re.DOTALL)
     if match is None:
         raise PathError(f"the Verilog has no module {module}")
-    found: dict[str, dict[str, str]] = {}
+    found: dict[str, tuple[str, dict[str, str]]] = {}
     for statement in match.group(2).split(";"):
         statement = " ".join(statement.split())
         if not statement or statement.split()[0] in ("input", "output", "inout", "wire"):
@@ -117,7 +131,7 @@ def connections(text: str, module: str = CELL) -> dict[str, dict[str, str]]:
         instance = re.fullmatch(r"(\w+) (\w+) ?\((.*)\)", statement)
         if instance is None:
             raise PathError(f"unreadable Verilog statement {statement[:80]!r}")
-        _, name, body = instance.groups()
+        master, name, body = instance.groups()
         if name in found:
             raise PathError(f"the Verilog names instance {name} twice")
         pins = {}
@@ -129,7 +143,7 @@ def connections(text: str, module: str = CELL) -> dict[str, dict[str, str]]:
             if pin.group(2):
                 pins[pin.group(1)] = pin.group(2)
             remainder = remainder[pin.end():]
-        found[name] = pins
+        found[name] = (master, pins)
     if not found:
         raise PathError(f"module {module} holds no instance")
     return found
@@ -173,6 +187,93 @@ def gate_bits(found: dict[str, dict[str, str]], gate: str) -> dict[str, int]:
     if not pins:
         raise PathError(f"{gate} has no inputs A0, A1, ...")
     return pins
+
+
+# Load each routed net as signoff extracted it
+
+def capacitors(text: str, name: str) -> list[tuple[str, str, float]]:
+    """The capacitors of a flat subcircuit as their two nodes and farads."""
+    found = []
+    for element in netlist.read(text, name).elements:
+        if isinstance(element, str) and element[0] in "cC":
+            words = element.split()
+            if len(words) < 4:
+                raise PathError(f"{name}: unreadable capacitor {element[:60]!r}")
+            found.append((words[1].lower(), words[2].lower(), netlist.value(words[3])))
+    if not found:
+        raise PathError(f"{name} holds no capacitor, so it is no extracted netlist")
+    return found
+
+
+def net_capacitance(found: list[tuple[str, str, float]], net: str) -> float:
+    """Every capacitor on a net, with a coupling capacitor counted as if its other node were still."""
+    net = net.lower()
+    return sum(value for one, other, value in found if net in (one, other) and one != other)
+
+
+def wiring_loads(block: str, cells: dict[str, str], wiring: dict[str, dict[str, str]],
+                 placed: dict[str, str]) -> dict[str, float]:
+    """The capacitance in F that each routed net adds to the extracted pin nets of its cells.
+
+    The Liberty tables were characterised on the extracted cells, whose pin nets carry their own wiring inside the
+    cell, so that part is taken off the block's figure for the net.
+    """
+    total = capacitors(block, CELL)
+    pins: dict[str, list[tuple[str, str]]] = {}
+    for instance, connected in wiring.items():
+        for pin, net in connected.items():
+            pins.setdefault(net, []).append((instance, pin))
+    own_caps: dict[str, list[tuple[str, str, float]]] = {}
+    loads = {}
+    for net, found in sorted(pins.items()):
+        if net.lower() in SUPPLIES:
+            continue
+        own = 0.0
+        for instance, pin in found:
+            master = placed.get(instance)
+            if master not in cells:
+                raise PathError(f"no extracted netlist of {master or 'the cell'} of instance {instance}")
+            if master not in own_caps:
+                own_caps[master] = capacitors(cells[master], master)
+            own += net_capacitance(own_caps[master], pin)
+        added = net_capacitance(total, net) - own
+        if added < 0:
+            raise PathError(f"net {net} has {(added + own) * 1e15:.4g} fF in the block, less than the {own * 1e15:.4g}"
+                            " fF of its cells' own pin nets")
+        loads[net] = added
+    if not loads:
+        raise PathError("the routed Verilog connects no signal net")
+    return loads
+
+
+def cell_netlists(placed: dict[str, str], folder: Path) -> dict[str, str]:
+    """The extracted netlist of every cell that has signal pins in the block."""
+    found = {}
+    for master in sorted(set(placed.values())):
+        path = folder / f"{master}.spice"
+        if path.is_file():
+            found[master] = path.read_text()
+    return found
+
+
+def loads_script(loads: dict[str, float]) -> str:
+    """set_load of each net's wire capacitance in pF, refusing a name that matches no net or several."""
+    lines = [
+        "# Wire capacitance of each routed net, from the flat extracted block less the cells' own pin nets",
+        "proc wire_load {name capacitance} {",
+        "  set found [get_nets -quiet $name]",
+        "  if {[llength $found] != 1} {",
+        '    error "loads: $name matches [llength $found] nets"',
+        "  }",
+        "  set_load $capacitance $found",
+        "  incr ::loaded_nets",
+        "  lappend ::loaded_names [get_full_name $found]",
+        "}",
+        "set loaded_nets 0",
+        "set loaded_names {}",
+    ]
+    lines += [f"wire_load {{{net}}} {value * 1e12:.6g}" for net, value in sorted(loads.items())]
+    return "\n".join(lines) + "\n"
 
 
 # Check OpenSTA's segments
@@ -261,12 +362,19 @@ def one_hot(position: int) -> int:
     return (1 << position) | (1 << (position + BYTE))
 
 
-def timed_sequence() -> list[int]:
+def timed_sequence(bit: int) -> list[int]:
     """Values launched at the rising edges of clk, one per cycle, with the parked value last.
 
-    The first zero sets every QN high, so that every QN falls and rises at a known edge.
+    The first zero sets every QN high, so that every QN falls and rises at a known edge. The one-hot values end with
+    the launch bit's position, and the value after them clears the launch bit alone, so that its QN rises while no other
+    QN moves. OpenSTA has no crosstalk analysis, and a neighbour moving the other way would add its coupling twice.
     """
-    return [0, *(one_hot(position) for position in range(BYTE)), 0, PARKED]
+    if not 0 <= bit < BITS:
+        raise PathError(f"d has no bit {bit}")
+    position, byte = bit % BYTE, bit // BYTE
+    order = [(position + 1 + step) % BYTE for step in range(BYTE)]
+    partner = 1 << (position + BYTE * (1 - byte))
+    return [0, *(one_hot(place) for place in order), partner, 0, PARKED]
 
 
 def parked_sequence() -> list[int]:
@@ -312,11 +420,11 @@ def data_wave(values: list[int], bit: int, vdd: float) -> str:
 
 
 def evaluations(values: list[int], bits: dict[str, int]) -> list[tuple[str, float]]:
-    """Each cycle with one input of the gate low alone, as the pin and the falling edge of clk that evaluates."""
+    """The first cycle with each input of the gate low alone, as the pin and the falling edge of clk that evaluates."""
     found = []
     for number, value in enumerate(values[:-1]):
         low = [pin for pin, bit in bits.items() if value >> bit & 1]
-        if len(low) == 1:
+        if len(low) == 1 and low[0] not in (pin for pin, _ in found):
             found.append((low[0], launch_ns(number) + PERIOD_NS / 2))
     seen = [pin for pin, _ in found]
     if sorted(seen) != sorted(bits):
@@ -333,6 +441,17 @@ def moves(values: list[int], bit: int, edge: str) -> float:
     if len(edges) != 1:
         raise PathError(f"QN of d[{bit}] makes {len(edges)} {edge} moves in the sequence, not one")
     return edges[0]
+
+
+def quiet(values: list[int], bit: int, when: float) -> None:
+    """Refuse a launch edge at which any other bit moves as well."""
+    number = round(when / PERIOD_NS) - 1
+    if not 0 < number < len(values) or abs(launch_ns(number) - when) > 1e-9:
+        raise PathError(f"no value of the sequence is launched at {when:g} ns")
+    moved = values[number] ^ values[number - 1]
+    if moved != 1 << bit:
+        others = [other for other in range(BITS) if moved >> other & 1 and other != bit]
+        raise PathError(f"d[{', '.join(map(str, others))}] also move at the launch edge of d[{bit}] at {when:g} ns")
 
 
 # Read the waveforms
@@ -487,6 +606,7 @@ class Plan:
     launch_net: str
     cycles: list[tuple[str, float]]  # input pin held low alone, and the falling edge of clk in ns
     launch_edge: float  # ns
+    values: list[int]
 
 
 def read_segments(report: Path, corner: str) -> tuple[CornerTiming, Segment, Segment]:
@@ -494,11 +614,14 @@ def read_segments(report: Path, corner: str) -> tuple[CornerTiming, Segment, Seg
     return found, clock_segment(found.setup), launch_segment(found.domino)
 
 
-def plan(clock: Segment, launch: Segment, wiring: dict[str, dict[str, str]], values: list[int]) -> Plan:
+def plan(clock: Segment, launch: Segment, wiring: dict[str, dict[str, str]]) -> Plan:
     clock_net, launch_net = end_net(wiring, clock), end_net(wiring, launch)
+    bit = bit_of(wiring, launch_net)
+    values = timed_sequence(bit)
     cycles = evaluations(values, gate_bits(wiring, clock.gate))
-    edge = moves(values, bit_of(wiring, launch_net), launch.end.edge)
-    return Plan(clock, launch, clock_net, launch_net, cycles, edge)
+    edge = moves(values, bit, launch.end.edge)
+    quiet(values, bit, edge)
+    return Plan(clock, launch, clock_net, launch_net, cycles, edge, values)
 
 
 @dataclass(frozen=True)
@@ -595,16 +718,18 @@ class Setup:
     netlist: Path
     header: Path
     block: Path
+    cells: Path = CELLS
 
     @property
     def timed(self) -> bool:
         return self.corner in LIBERTY
 
 
-def opensta(setup: Setup, report=print) -> tuple[CornerTiming, Segment, Segment]:
-    """Time the routed block at the corner, with the report in the run folder."""
+def opensta(setup: Setup, loads: Path, report=print) -> tuple[CornerTiming, Segment, Segment]:
+    """Time the routed block at the corner with the given net loads, with the report in the run folder."""
     reports = setup.folder / "timing"
-    settings = {"CORNER": setup.corner, "BLOCK_DIR": str(setup.block), "REPORT_DIR": str(reports)}
+    settings = {"CORNER": setup.corner, "BLOCK_DIR": str(setup.block), "REPORT_DIR": str(reports),
+                "LOADS": str(loads)}
     start = time.monotonic()
     sta.run(SCRIPT, setup.folder, settings, cwd=ROOT)
     found = read_segments(reports / f"{setup.corner}.rpt", setup.corner)
@@ -678,15 +803,23 @@ def measure(setup: Setup, report=print) -> Results:
         waves = simulate(setup, block, values, [], report)
         return figures(None, [], parked_ma(waves, stop_ns(values)))
 
-    # Time the block and place both segments on the extracted nets
-    found, clock, launch = opensta(setup, report)
-    report(f"path: {setup.corner}: clock segment {clock.describe()}")
-    report(f"path: {setup.corner}: launch segment {launch.describe()}")
+    # Load the routed nets as signoff extracted them
     verilog = setup.block / "6_final.v"
     if not verilog.is_file():
         raise PathError(f"no routed Verilog {verilog}")
-    values = timed_sequence()
-    chosen = plan(clock, launch, connections(verilog.read_text()), values)
+    text = verilog.read_text()
+    wiring, placed = connections(text), masters(text)
+    loads = wiring_loads(setup.netlist.read_text(), cell_netlists(placed, setup.cells), wiring, placed)
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    (setup.folder / LOADS).write_text(loads_script(loads))
+    report(f"path: {setup.corner}: {len(loads)} nets carry {sum(loads.values()) * 1e15:.1f} fF of wiring")
+
+    # Time the block and place both segments on the extracted nets
+    found, clock, launch = opensta(setup, setup.folder / LOADS, report)
+    report(f"path: {setup.corner}: clock segment {clock.describe()}")
+    report(f"path: {setup.corner}: launch segment {launch.describe()}")
+    chosen = plan(clock, launch, wiring)
+    values = chosen.values
 
     # Simulate both segments and the parked state in one run
     waves = simulate(setup, block, values, [block.probe(chosen.clock_net), block.probe(chosen.launch_net)], report)
