@@ -89,9 +89,10 @@ merge: route
 tracks: merge
 	$(call timed,$(PYTHON) -m kodyn.vref_tracks $(BLOCK)/6_final.def $(BLOCK)/6_final.gds)
 
-# Write the block's CDL from its structural Verilog
+# Write the block's CDL from its structural Verilog, and extract the routed block for the vref bench's tests
 block: tracks
 	$(call timed,$(PYTHON) -m kodyn.netlist block/central_five.v $(BLOCK)/central_five.cdl)
+	$(call timed,signoff extract signoff/kodyn.toml central_five)
 
 # Draw the merged block for the documentation
 picture: block

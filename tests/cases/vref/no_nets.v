@@ -1,0 +1,3 @@
+// A module that declares no net
+module central_five ();
+endmodule
