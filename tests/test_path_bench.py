@@ -615,3 +615,33 @@ def test_loads_naming_no_net_fail(tmp_path):
     loads.write_text(path.loads_script(totals))
     done = timed_with(folder, loads)
     assert done.returncode != 0 and "loads: nokit_net matches 0 nets" in done.stdout
+
+
+# Compare only where the specification asks
+
+def test_compared_corners_of_the_specification():
+    assert path.compared_corners() == ["typ_1p20V_25C", "slow_1p08V_125C"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "block_hold"\ncorners = ["typ_1p20V_25C"]\n', "no single row path_agreement"),
+    ('[[spec]]\nname = "path_agreement"\n', "no single row path_agreement"),
+    ('[[spec]\nname = "path_agreement"\n', "cannot read"),
+])
+def test_compared_corners_of_a_wrong_specification_fail(tmp_path, text, message):
+    specification = tmp_path / "nokit.limits.toml"
+    specification.write_text(text)
+    with pytest.raises(PathError, match=message):
+        path.compared_corners(specification)
+
+
+def test_compared_corners_of_a_missing_specification_fail(tmp_path):
+    with pytest.raises(PathError, match="cannot read"):
+        path.compared_corners(tmp_path / "nokit.limits.toml")
+
+
+def test_figures_without_a_comparison_give_no_agreement():
+    found, clock, launch = path.read_segments(FOLDER / f"{TYPICAL}.rpt", TYPICAL)
+    results = path.figures(found, [], 2e-5)
+    assert "error_over_bound" not in results.figures
+    assert set(results.figures) == {"min_period_ns", "hold_slack_ps", "parked_high_ma"}

@@ -5,6 +5,7 @@ import os
 import re
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -425,8 +426,9 @@ def ripple(folder: Path, held: bool) -> dict[str, float]:
 
 def test_crossings_move_vref_more_than_the_block_held_still(tmp_path):
     """Extracted block at ff, two rising edges. Holding the crossing nets still must cut the ripple."""
-    built = ripple(tmp_path / "built", held=False)
-    held = ripple(tmp_path / "held", held=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {held: pool.submit(ripple, tmp_path / ("held" if held else "built"), held) for held in (False, True)}
+        built, held = runs[False].result(), runs[True].result()
     print(f"ripple as built {built['ripple_mv']:.2f} mV (rise {built['rise_mv']:.2f}, fall {built['fall_mv']:.2f}), "
           f"held still {held['ripple_mv']:.2f} mV (rise {held['rise_mv']:.2f}, fall {held['fall_mv']:.2f})")
     assert built["crossing_nets"] > 0 and held["crossing_nets"] == built["crossing_nets"]

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,7 +25,8 @@ ROOT = Path(__file__).resolve().parents[2]
 CELL = "central_five"
 SCRIPT = ROOT / "flow" / "timing.tcl"
 BLOCK = Path("build") / "block"
-NETLIST = ROOT / "build" / "signoff" / "kodyn" / "netlists" / f"{CELL}.spice"
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+AGREEMENT = "path_agreement"
 INSTANCE = "xblock"
 BITS = 16
 BYTE = 8
@@ -690,6 +692,18 @@ class Results:
         return [f"{name} = {number:.10g}" for name, number in self.figures.items()]
 
 
+def compared_corners(specification: Path = corners.SPECIFICATION) -> list[str]:
+    """The corners at which the specification's agreement row compares the segments."""
+    try:
+        table = tomllib.loads(specification.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PathError(f"cannot read the specification {specification} ({error})") from None
+    rows = [row for row in table.get("spec", []) if row.get("name") == AGREEMENT]
+    if len(rows) != 1 or not rows[0].get("corners"):
+        raise PathError(f"{specification} has no single row {AGREEMENT} that names its corners")
+    return list(rows[0]["corners"])
+
+
 def figures(found: CornerTiming | None, comparisons: list[Comparison], parked: float) -> Results:
     """Timing and both segments where Liberty exists, and the parked current at every corner."""
     results = Results()
@@ -701,6 +715,7 @@ def figures(found: CornerTiming | None, comparisons: list[Comparison], parked: f
             results.add(f"{comparison.name}_spice_ps", comparison.spice_ps)
             results.add(f"{comparison.name}_error_ps", comparison.error_ps)
             results.add(f"{comparison.name}_bound_ps", comparison.bound_ps)
+    if comparisons:
         larger = worst(comparisons)
         results.add("error_over_bound", larger.ratio)
         results.notes.append(f"the {larger.name} segment is the further from OpenSTA against its bound")
@@ -818,6 +833,12 @@ def measure(setup: Setup, report=print) -> Results:
     found, clock, launch = opensta(setup, setup.folder / LOADS, report)
     report(f"path: {setup.corner}: clock segment {clock.describe()}")
     report(f"path: {setup.corner}: launch segment {launch.describe()}")
+    if setup.corner not in compared_corners():
+        report(f"path: {setup.corner}: the specification compares the segments at {' and '.join(compared_corners())}"
+               " only, so ngspice runs the parked state alone here")
+        values = parked_sequence()
+        waves = simulate(setup, block, values, [], report)
+        return figures(found, [], parked_ma(waves, stop_ns(values)))
     chosen = plan(clock, launch, wiring)
     values = chosen.values
 
