@@ -11,9 +11,10 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from kodyn.benches import path
+from kodyn.benches import netlist, path
 from kodyn.benches.path import Comparison, PathError
 from kodyn import timing
+from kodyn.characterise import corners
 from kodyn.timing import TimingError
 
 FOLDER = CASES / "path"
@@ -645,3 +646,68 @@ def test_figures_without_a_comparison_give_no_agreement():
     results = path.figures(found, [], 2e-5)
     assert "error_over_bound" not in results.figures
     assert set(results.figures) == {"min_period_ns", "hold_slack_ps", "parked_high_ma"}
+
+
+# Second simulation: the launch flop with the block's wiring over it
+
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+def inner_extra(block: str, cell: str, instance: str, master: str) -> dict[str, float]:
+    """Capacitance that the block adds to each inner net of one instance, over the cell alone."""
+    inside, alone = path.capacitors(block, path.CELL), path.capacitors(cell, master)
+    ports = {port.lower() for port in netlist.read(cell, master).ports}
+    nets = {node for one, other, _ in alone for node in (one, other)} - ports
+    return {net: path.net_capacitance(inside, f"x{instance}_{net}") - path.net_capacitance(alone, net)
+            for net in sorted(nets)}
+
+
+def test_inner_clock_load_slows_the_launch_flop(tmp_path):
+    for name in ("central_five", "DFF2"):
+        if not (EXTRACTED / f"{name}.spice").is_file():
+            pytest.fail(f"no extracted netlist {EXTRACTED / name}.spice; run make block")
+    block, cell = (EXTRACTED / "central_five.spice").read_text(), (EXTRACTED / "DFF2.spice").read_text()
+    extra = inner_extra(block, cell, "launch0", "DFF2")
+    print("path test: added to launch0 " + ", ".join(f"{net} {value * 1e15:.3f} fF" for net, value in extra.items()
+                                                     if value > 0.1e-15))
+    assert extra["ckn"] > 0.5e-15 and extra["ckp"] > 0.5e-15
+
+    # Run DFF2 alone and loaded, with the block's load on QN1
+    routed = (ROOT / "build" / "block" / "6_final.v").read_text()
+    loads = path.wiring_loads(block, path.cell_netlists(path.masters(routed), EXTRACTED), path.connections(routed),
+                              path.masters(routed))
+    added = "\n".join(f"Cblock_{net} {net} VSS {value:.6g}" for net, value in extra.items() if value > 0)
+    loaded = cell.replace(".subckt DFF2 ", ".subckt DFF2_ROUTED ", 1)
+    loaded = loaded[:loaded.rindex(".ends")] + added + "\n.ends DFF2_ROUTED\n"
+    corner = corners.pick([TYPICAL])[0]
+    ramp = path.RAMP_NS
+    ports = netlist.read(cell, "DFF2").ports
+    nodes = {"CLK": "clk", "D0": "0", "D1": "d1", "VDD": "vdd", "VSS": "0"}
+
+    def instance(name: str, master: str) -> str:
+        return f"x{name} " + " ".join(nodes.get(port, f"{port.lower()}_{name}") for port in ports) + f" {master}"
+
+    deck = "\n".join([
+        "* DFF2 alone and with the block's wiring over it",
+        *corners.model_cards(corner), f".temp {corner.temp:g}",
+        f'.include "{tmp_path / "cells.spice"}"',
+        "vdd vdd 0 1.2",
+        f"vclk clk 0 pwl(0 1.2 {5 - ramp / 2}n 1.2 {5 + ramp / 2}n 0 {10 - ramp / 2}n 0 {10 + ramp / 2}n 1.2"
+        f" {15 - ramp / 2}n 1.2 {15 + ramp / 2}n 0 {20 - ramp / 2}n 0 {20 + ramp / 2}n 1.2)",
+        f"vd1 d1 0 pwl(0 1.2 17.5n 1.2 {17.5 + ramp}n 0)",
+        instance("alone", "DFF2"), instance("routed", "DFF2_ROUTED"),
+        f"cload_alone qn1_alone 0 {loads['qn[1]']:.6g}", f"cload_routed qn1_routed 0 {loads['qn[1]']:.6g}",
+        ".option klu reltol=1e-4",
+        ".control", "tran 10p 25n",
+        "meas tran alone trig v(clk) val=0.6 rise=2 targ v(qn1_alone) val=0.6 rise=1",
+        "meas tran routed trig v(clk) val=0.6 rise=2 targ v(qn1_routed) val=0.6 rise=1",
+        ".endc", ".end"])
+    (tmp_path / "cells.spice").write_text(cell + "\n" + loaded)
+    (tmp_path / "dff2.sp").write_text(deck + "\n")
+    (tmp_path / ".spiceinit").write_text(corners.spiceinit())
+    done = subprocess.run(["ngspice", "-b", "dff2.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    found = {name: float(value) for name, value in re.findall(r"^(alone|routed)\s*=\s*(\S+)", done.stdout, re.M)}
+    assert set(found) == {"alone", "routed"}, done.stdout[-2000:]
+    print(f"path test: CLK to QN1 of DFF2 at typ with {loads['qn[1]'] * 1e15:.2f} fF, {found['alone'] * 1e12:.1f} ps"
+          f" alone and {found['routed'] * 1e12:.1f} ps with the block's wiring over launch0")
+    assert found["routed"] - found["alone"] > 10e-12

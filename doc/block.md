@@ -130,4 +130,77 @@ OpenSTA's `report_clock_min_period` weighs only paths that launch and capture on
 
 At typ the worst setup path is 35 ps through INV_X4 and 634 ps through CCDOR8's CLK to Y, against a setup of 56 ps. The worst hold path is the pre-charge of gate_high's output, 218 ps after INV_X4's 31 ps, against a hold of 21 ps. The figures come from `make timing` in the CI run of a61663f. The tests in `tests/test_timing.py` hold the report reader to missing and garbled reports and recompute the shortest period of a one-byte test block by hand from the Liberty tables (1.4598 ns against OpenSTA's 1.4594 ns in a run of `pytest -s -k tiny_block_period tests/test_timing.py` at d6544f8).
 
-The shortest period and the hold slack are judged against the specification by the path bench, which also compares the two segments of the worst path with ngspice on the extracted block. That bench comes with the next step, so the rows block_period, block_hold and path_agreement stay in the pending list.
+The shortest period and the hold slack that the specification judges come from the path bench below, which times the block on the wiring of signoff's own extraction.
+
+## Path bench
+
+The path bench (`python -m kodyn.benches.path`, signoff bench `path`) checks OpenSTA's timing of the block against ngspice on the flat extracted block. signoff runs it at every corner, and it does the following.
+
+1. It loads every routed net in OpenSTA with the wiring that signoff's extraction gives it. That is the net's capacitance in the flat extracted block less the capacitance of the cells' own pin nets in their extracted netlists, which the Liberty tables already hold. `flow/timing.tcl` takes these loads from a Tcl file of `set_load` commands (`LOADS`) in place of the OpenRCX SPEF, and fails on any net that drives a load and has no entry.
+2. At the three Liberty corners it runs `flow/timing.tcl` and prints the shortest period and the worst hold slack (`min_period_ns`, `hold_slack_ps`).
+3. At typ and slow, the corners that the agreement row names, it compares two segments of the worst path with ngspice (finding 1 of the design review). The clock segment runs from the falling edge of clk at the port through INV_X4 and a CCDOR8 to the capture flop's D pin, and the launch segment from the rising edge of clk through a launch flop's QN to the CCDOR8 input. Both tools start at the same clock edge at the same port, with a 50 ps ramp from 20% to 80% on every input.
+4. At every corner it prints the block's supply current with clk stopped high and every bit at 1 (`parked_high_ma`). At fs and sf, which have no Liberty, it says so and runs nothing else (finding 18).
+
+The ngspice run launches one value per 10 ns cycle. Each gate evaluates once with each input low alone, which is the side state that the CLK to Y table holds, and the slowest of the eight is compared. The one-hot values end with the bit of OpenSTA's launch segment, and the next value clears that bit alone, so that its QN rises while no other bit moves. OpenSTA has no crosstalk analysis, and a neighbour moving the other way would count its coupling twice. The error of each segment is the difference of the two arrivals, and its bound is the larger of 5% of the ngspice arrival and 2 ps. `error_over_bound` is the larger of the two ratios.
+
+| Segment | Corner | OpenSTA (ps) | ngspice (ps) | Error (ps) | Bound (ps) | Error over bound |
+|---|---|---|---|---|---|---|
+| clock, clk fall to capture/D0 through gate_low | typ_1p20V_25C | 675 | 684.5 | 9.5 | 34.2 | 0.28 |
+| clock, clk fall to capture/D0 through gate_low | slow_1p08V_125C | 1525 | 1554.6 | 29.6 | 77.7 | 0.38 |
+| launch, clk rise to gate_low/A1 through launch0/QN1 | typ_1p20V_25C | 277 | 296.6 | 19.6 | 14.8 | 1.32 |
+| launch, clk rise to gate_low/A1 through launch0/QN1 | slow_1p08V_125C | 450 | 482.3 | 32.3 | 24.1 | 1.34 |
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | fs_1p20V_125C | sf_1p20V_125C |
+|---|---|---|---|---|---|
+| Shortest period (ns) | 1.469 | 3.332 | 0.691 | no Liberty | no Liberty |
+| Worst hold slack (ps) | 245 | 379 | 158 | no Liberty | no Liberty |
+| Parked current with clk high (nA) | 22.4 | 49.6 | 20.3 | 171 | 354 |
+
+The figures come from `signoff run signoff/kodyn.toml --only spec` at 355af92. The period and hold rows hold at all three Liberty corners. The clock segment agrees within 0.4 of its bound, and the eight one-hot cycles lie within 1 ps of each other. The launch segment misses by a third of its bound at both corners, so the row `path_agreement` stays open in the pending list.
+
+The launch flop is slower in the block than its Liberty says, because the routed wires over launch0 load its inner clock nets. The extraction gives launch0's inverted clock net ckn 7.33 fF in the block against 6.23 fF in the cell alone, and its buffered clock net ckp 6.40 against 5.44 fF. The clk wire alone couples 1.27 fF into ckn and 1.09 fF into ckp, and it switches against ckn at the very edge that launches the data. The second simulation `test_inner_clock_load_slows_the_launch_flop` in `tests/test_path_bench.py` runs DFF2 alone at typ with 5.72 fF on QN1, the load of qn[1]. It gave 274.6 ps from CLK to QN1 as extracted and 290.1 ps with the block's extra capacitance added to the flop's inner nets (`pytest -s` at the commit after 355af92), which is most of the 19.6 ps. OpenSTA cannot see this from the Liberty. Routing blockages over the flop's clock buffer, or a flop whose clock nets lie under its own Metal2, would remove the cause.
+
+A first version of the bench compared against OpenSTA on the OpenRCX SPEF and measured qn[0] at an edge where qn[1] fell. That gave 309.8 ps in ngspice against 272 ps in OpenSTA at typ (run of 4e10588), an error 2.4 times the bound. Part of it was the crosstalk of qn[1], which runs beside qn[0] with 2.9 fF between them, and part was the extraction. OpenRCX, with the platform's one-model rules, gives the routed nets less capacitance than signoff's extraction:
+
+| Net | OpenRCX SPEF (fF) | Sign-off extraction less the cells' own pin nets (fF) |
+|---|---|---|
+| clk | 14.1 | 25.8 |
+| domino_clk | 3.64 | 4.78 |
+| domino_lo_n | 2.14 | 3.46 |
+| qn[0] | 4.29 | 6.07 |
+
+On the sign-off extraction the shortest period grows from 1.451 to 1.469 ns at typ and from 3.302 to 3.332 ns at slow. `make timing` keeps the OpenRCX SPEF, so that the flow can time a block before signoff extracts it.
+
+You can run the bench outside signoff with `python -m kodyn.benches.path --corner typ_1p20V_25C`, which works in `build/path/CORNER/` and reads `build/extracted/central_five.spice`. `tests/test_path_bench.py` holds the comparison to errors just past the bound in both segments, to both orders of unequal errors, to missing and garbled OpenSTA reports and ngspice tables, to a hand calculation of the bound at 30 and 80 ps, and the net loads to a hand calculation on a two-inverter ring. It also times the one-byte test block with loads equal to its SPEF's lumps and gets the same period.
+
+## VREF ripple and settling
+
+VREF is a high-impedance node at 0.05 to 0.2 V, so every wire that crosses it couples into it. The vref bench (`python -m kodyn.benches.vref`, signoff bench `vref`) runs two transients of the flat extracted block at every corner.
+
+1. The disturbance run starts in pre-charge from the operating point, which is the settled state. All sixteen bits of d rise together in the first low phase and then toggle together 0.3 ns after each rising edge of clk, for four edges. At each rising edge every QN then moves the same way as every d, so every routed net that crosses VREF switches in one direction in one cycle and in the other direction in the next. Both CCDOR8 see every input low in one cycle, so they evaluate and pre-discharge, and every input high in the next. The bench checks every bit and both gate outputs at the end of each cycle and fails if the run did not happen as planned. `ripple_mv` is the larger of the peak rise and the peak fall of VREF from its settled value.
+2. The power-up run ramps VDD and clk from 0 in 10 ns with every d at 0 and runs for 200 us. `settle_us` is the last time VREF lies outside 10 mV of its operating point at full VDD. The bench fails, and prints no settling time, if VREF ends outside that band or has been inside it for less than the last fifth of the window.
+
+| Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | fs_1p20V_125C | sf_1p20V_125C |
+|---|---|---|---|---|---|
+| Settled VREF (mV) | 107.7 | 127.4 | 94.5 | 49.2 | 199.1 |
+| Peak rise (mV) | 41.2 | 21.9 | 54.9 | 29.4 | 19.6 |
+| Peak fall (mV) | 116.2 | 63.4 | 135.9 | 89.1 | 45.1 |
+| Ripple (mV), row at most 10 | 116.2 | 63.4 | 135.9 | 89.1 | 45.1 |
+| Settling after power-up (us), stretch row at most 100 | 32.4 | 9.2 | 34.6 | 2.3 | 0.04 |
+
+The figures come from the same run at 355af92. The ripple misses the row at every corner, by 13.6 times at ff, so the row `vref_ripple` stays open. The settling row is met.
+
+The crossings cause it. The extraction gives 56 routed nets a coupling to VREF, 18.6 fF in all, and the largest are clk (1.9 fF), qn[12] (1.5 fF), qn[8] (1.4 fF) and qn[7] (1.2 fF). The second simulation in `tests/test_vref_bench.py` runs the disturbance at ff for two edges twice, as extracted and with every coupling capacitor between VREF and a routed net moved to VSS. It gave 135.9 mV as extracted and 11.2 mV held still (`pytest -s` at the commit after 355af92). The gates and clocks alone therefore move VREF by 11.2 mV at ff, just past the row, and the crossings add the rest.
+
+A study with an ideal capacitor added from VREF to VSS (`--only disturbance --extra-capacitance C`, and `--only power_up --window-us 2000` for the settling, runs of the bench at a4f3ea9) shows what capacitance alone would take:
+
+| Capacitor added | 0 | 0.5 pF | 1 pF | 2 pF |
+|---|---|---|---|---|
+| Ripple at ff (mV) | 135.9 | 24.5 | 13.5 | 7.1 |
+| Ripple at typ (mV) | 116.2 | 21.6 | 12.0 | 6.4 |
+| Settling at ff (us) | 34.6 | | 615 | 1585 |
+| Settling at typ (us) | 32.4 | | 463 | 1066 |
+
+The ripple at ff fits a VREF net of about 110 fF. CD stays at 1.4/24 um in this release. About 2 pF would meet the row, which is 18 times the whole net today, and it would slow the power-up to about 1.6 ms against the 100 us stretch row. The cause has to be taken out of the routing first. Fewer stripe rows (VREF runs over all eight rows today, while only rows 0, 1 and 4 hold a cell that uses it) and more distance between VREF and the signal wires would cut the coupling, and CCDREF's redraw in step 8 can then size CD for what remains.
+
+You can run the bench outside signoff with `python -m kodyn.benches.vref --corner fast_1p32V_m40C`. The study options `--held-still` and `--extra-capacitance` are refused under signoff.
