@@ -158,7 +158,7 @@ The ngspice run launches one value per 10 ns cycle. Each gate evaluates once wit
 
 The figures come from `signoff run signoff/kodyn.toml --only spec` at 355af92. The period and hold rows hold at all three Liberty corners. The clock segment agrees within 0.4 of its bound, and the eight one-hot cycles lie within 1 ps of each other. The launch segment misses by a third of its bound at both corners, so the row `path_agreement` stays open in the pending list.
 
-The launch flop is slower in the block than its Liberty says, because the routed wires over launch0 load its inner clock nets. The extraction gives launch0's inverted clock net ckn 7.33 fF in the block against 6.23 fF in the cell alone, and its buffered clock net ckp 6.40 against 5.44 fF. The clk wire alone couples 1.27 fF into ckn and 1.09 fF into ckp, and it switches against ckn at the very edge that launches the data. The second simulation `test_inner_clock_load_slows_the_launch_flop` in `tests/test_path_bench.py` runs DFF2 alone at typ with 5.72 fF on QN1, the load of qn[1]. It gave 274.6 ps from CLK to QN1 as extracted and 290.1 ps with the block's extra capacitance added to the flop's inner nets (`pytest -s` at the commit after 355af92), which is most of the 19.6 ps. OpenSTA cannot see this from the Liberty. Routing blockages over the flop's clock buffer, or a flop whose clock nets lie under its own Metal2, would remove the cause.
+The launch flop is slower in the block than its Liberty says, because the routed wires over launch0 load its inner clock nets. The extraction gives launch0's inverted clock net ckn 7.33 fF in the block against 6.23 fF in the cell alone, and its buffered clock net ckp 6.40 against 5.44 fF. The clk wire alone couples 1.27 fF into ckn and 1.09 fF into ckp, and it switches against ckn at the very edge that launches the data. The second simulation `test_inner_clock_load_slows_the_launch_flop` in `tests/test_path_bench.py` runs DFF2 alone at typ with 5.72 fF on QN1, the load of qn[1]. It gave 274.6 ps from CLK to QN1 as extracted and 290.1 ps with the block's extra capacitance added to the flop's inner nets (`pytest -s` at 5320e03), which is most of the 19.6 ps. OpenSTA cannot see this from the Liberty. Routing blockages over the flop's clock buffer, or a flop whose clock nets lie under its own Metal2, would remove the cause.
 
 A first version of the bench compared against OpenSTA on the OpenRCX SPEF and measured qn[0] at an edge where qn[1] fell. That gave 309.8 ps in ngspice against 272 ps in OpenSTA at typ (run of 4e10588), an error 2.4 times the bound. Part of it was the crosstalk of qn[1], which runs beside qn[0] with 2.9 fF between them, and part was the extraction. OpenRCX, with the platform's one-model rules, gives the routed nets less capacitance than signoff's extraction:
 
@@ -190,7 +190,7 @@ VREF is a high-impedance node at 0.05 to 0.2 V, so every wire that crosses it co
 
 The figures come from the same run at 355af92. The ripple misses the row at every corner, by 13.6 times at ff, so the row `vref_ripple` stays open. The settling row is met.
 
-The crossings cause it. The extraction gives 56 routed nets a coupling to VREF, 18.6 fF in all, and the largest are clk (1.9 fF), qn[12] (1.5 fF), qn[8] (1.4 fF) and qn[7] (1.2 fF). The second simulation in `tests/test_vref_bench.py` runs the disturbance at ff for two edges twice, as extracted and with every coupling capacitor between VREF and a routed net moved to VSS. It gave 135.9 mV as extracted and 11.2 mV held still (`pytest -s` at the commit after 355af92). The gates and clocks alone therefore move VREF by 11.2 mV at ff, just past the row, and the crossings add the rest.
+The crossings cause it. The extraction gives 56 routed nets a coupling to VREF, 18.6 fF in all, and the largest are clk (1.9 fF), qn[12] (1.5 fF), qn[8] (1.4 fF) and qn[7] (1.2 fF). The second simulation in `tests/test_vref_bench.py` runs the disturbance at ff for two edges twice, as extracted and with every coupling capacitor between VREF and a routed net moved to VSS. It gave 135.9 mV as extracted and 11.2 mV held still (`pytest -s` at 5320e03). The gates and clocks alone therefore move VREF by 11.2 mV at ff, just past the row, and the crossings add the rest.
 
 A study with an ideal capacitor added from VREF to VSS (`--only disturbance --extra-capacitance C`, and `--only power_up --window-us 2000` for the settling, runs of the bench at a4f3ea9) shows what capacitance alone would take:
 
