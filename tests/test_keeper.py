@@ -241,8 +241,8 @@ def test_inverter_that_meets_its_input_three_times_fails():
 
 @pytest.mark.parametrize("name, message", [
     ("absent.txt", "wrote no absent.txt"),
-    ("empty.txt", "holds no sweep"),
-    ("header_only.txt", "holds no sweep"),
+    ("empty.txt", "holds no data"),
+    ("header_only.txt", "holds no data"),
     ("garbled.txt", "is no number"),
     ("nan.txt", "v\\(y\\) is nan"),
     ("ragged.txt", "has 2 values for 3 vectors"),

@@ -10,7 +10,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kodyn.benches import netlist
+from kodyn.benches import netlist, wrdata
 from kodyn.benches.netlist import Device, NetlistError, Subcircuit
 from kodyn.characterise import corners
 from kodyn.characterise.corners import CornerError
@@ -278,34 +278,17 @@ def deck(corner: str, vdd: float, chosen: list[Condition]) -> str:
 # Results
 
 def read_table(path: Path) -> dict[str, list[float]]:
-    """Columns of a wrdata file by vector name; a missing, empty, garbled or nan entry fails."""
-    if not path.is_file():
-        raise KeeperError(f"ngspice wrote no {path.name}")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 2:
-        raise KeeperError(f"{path.name} holds no sweep")
-    names = [name.lower() for name in rows[0]]
-    if len(set(names)) != len(names):
-        raise KeeperError(f"{path.name} names a vector twice")
-    columns = {name: [] for name in names}
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(names):
-            raise KeeperError(f"{path.name} line {number} has {len(row)} values for {len(names)} vectors")
-        for name, word in zip(names, row):
-            try:
-                reading = float(word)
-            except ValueError:
-                raise KeeperError(f"{path.name} line {number}: {word!r} is no number") from None
-            if not math.isfinite(reading):
-                raise KeeperError(f"{path.name} line {number}: {name} is {word}")
-            columns[name].append(reading)
-    return columns
+    try:
+        return wrdata.read(path)
+    except wrdata.TableError as error:
+        raise KeeperError(str(error)) from None
 
 
 def column(table: dict[str, list[float]], name: str, what: str) -> list[float]:
-    if name.lower() not in table:
-        raise KeeperError(f"the {what} has no vector {name}")
-    return table[name.lower()]
+    try:
+        return wrdata.column(table, name, what)
+    except wrdata.TableError as error:
+        raise KeeperError(str(error)) from None
 
 
 def swept(table: dict[str, list[float]], name: str, vdd: float, steps: int, what: str) -> list[float]:

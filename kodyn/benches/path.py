@@ -12,8 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kodyn import sta, timing
-from kodyn.benches import keeper, netlist
-from kodyn.benches.keeper import KeeperError
+from kodyn.benches import keeper, netlist, wrdata
 from kodyn.benches.netlist import NetlistError
 from kodyn.characterise import corners
 from kodyn.characterise.corners import LIBERTY, CornerError
@@ -472,8 +471,8 @@ class Waves:
 def read_waves(path: Path, stop: float) -> Waves:
     """The table that wrdata wrote, which must run from 0 to the stop time in rising steps."""
     try:
-        table = keeper.read_table(path)
-    except KeeperError as error:
+        table = wrdata.read(path)
+    except wrdata.TableError as error:
         raise PathError(str(error)) from None
     if "time" not in table:
         raise PathError(f"{path.name} has no time column")

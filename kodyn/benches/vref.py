@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kodyn.benches import netlist
+from kodyn.benches import netlist, wrdata
 from kodyn.benches.netlist import NetlistError, Subcircuit
 from kodyn.characterise import corners
 from kodyn.characterise.corners import CornerError
@@ -358,34 +358,17 @@ def power_up_deck(setup: Setup, cell: Subcircuit, copy: Path) -> str:
 # Results
 
 def read_table(path: Path) -> dict[str, list[float]]:
-    """Columns of a wrdata file by vector name; a missing, empty, garbled or nan entry fails."""
-    if not path.is_file():
-        raise VrefError(f"ngspice wrote no {path.name}")
-    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(rows) < 2:
-        raise VrefError(f"{path.name} holds no data")
-    names = [name.lower() for name in rows[0]]
-    if len(set(names)) != len(names):
-        raise VrefError(f"{path.name} names a vector twice")
-    columns = {name: [] for name in names}
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(names):
-            raise VrefError(f"{path.name} line {number} has {len(row)} values for {len(names)} vectors")
-        for name, word in zip(names, row):
-            try:
-                reading = float(word)
-            except ValueError:
-                raise VrefError(f"{path.name} line {number}: {word!r} is no number") from None
-            if not math.isfinite(reading):
-                raise VrefError(f"{path.name} line {number}: {name} is {word}")
-            columns[name].append(reading)
-    return columns
+    try:
+        return wrdata.read(path)
+    except wrdata.TableError as error:
+        raise VrefError(str(error)) from None
 
 
 def column(table: dict[str, list[float]], name: str, what: str) -> list[float]:
-    if name.lower() not in table:
-        raise VrefError(f"the {what} has no vector {name}")
-    return table[name.lower()]
+    try:
+        return wrdata.column(table, name, what)
+    except wrdata.TableError as error:
+        raise VrefError(str(error)) from None
 
 
 def timeline(table: dict[str, list[float]], end: float, what: str) -> list[float]:

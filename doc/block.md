@@ -177,7 +177,7 @@ You can run the bench outside signoff with `python -m kodyn.benches.path --corne
 
 VREF is a high-impedance node at 0.05 to 0.2 V, so every wire that crosses it couples into it. The vref bench (`python -m kodyn.benches.vref`, signoff bench `vref`) runs two transients of the flat extracted block at every corner.
 
-1. The disturbance run starts in pre-charge from the operating point, which is the settled state. All sixteen bits of d rise together in the first low phase and then toggle together 0.3 ns after each rising edge of clk, for four edges. At each rising edge every QN then moves the same way as every d, so every routed net that crosses VREF switches in one direction in one cycle and in the other direction in the next. Both CCDOR8 see every input low in one cycle, so they evaluate and pre-discharge, and every input high in the next. The bench checks every bit and both gate outputs at the end of each cycle and fails if the run did not happen as planned. `ripple_mv` is the larger of the peak rise and the peak fall of VREF from its settled value.
+1. The disturbance run starts in pre-charge from the operating point, which is the settled state. The operating point leaves a flop's master latch in either state, so `.ic` sets every master to the level that d = 0 gives. All sixteen bits of d rise together in the first low phase and then toggle together 0.3 ns after each rising edge of clk, for four edges. At each rising edge every QN then moves the same way as every d, so every routed net that crosses VREF switches in one direction in one cycle and in the other direction in the next. Both CCDOR8 see every input low in one cycle, so they evaluate and pre-discharge, and every input high in the next. The bench checks every bit and both gate outputs at the end of each cycle and fails if the run did not happen as planned. `ripple_mv` is the larger of the peak rise and the peak fall of VREF from its settled value.
 2. The power-up run ramps VDD and clk from 0 in 10 ns with every d at 0 and runs for 200 us. `settle_us` is the last time VREF lies outside 10 mV of its operating point at full VDD. The bench fails, and prints no settling time, if VREF ends outside that band or has been inside it for less than the last fifth of the window.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | fs_1p20V_125C | sf_1p20V_125C |
