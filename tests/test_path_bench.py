@@ -12,6 +12,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from kodyn.benches import netlist, path
+from kodyn.benches.netlist import NetlistError
 from kodyn.benches.path import Comparison, PathError
 from kodyn import timing
 from kodyn.characterise import corners
@@ -272,18 +273,18 @@ def test_segment_whose_driver_is_on_another_net_fails():
 
 
 @pytest.mark.parametrize("name, flat", [("qn[0]", "qn_0_"), ("d[15]", "d_15_"), ("clk", "clk")])
-def test_flat_name(name, flat):
-    assert path.flat_name(name) == flat
+def test_bus_name(name, flat):
+    assert netlist.bus_name(name) == flat
 
 
 @pytest.mark.parametrize("name", ["qn[x]", "a[1][2]", "b]"])
-def test_flat_name_of_no_bus_bit_fails(name):
-    with pytest.raises(PathError):
-        path.flat_name(name)
+def test_bus_name_of_no_bus_bit_fails(name):
+    with pytest.raises(NetlistError, match="neither a plain name nor a bus bit"):
+        netlist.bus_name(name)
 
 
 def test_renaming_of_the_bus_bits():
-    text = path.flatten((FOLDER / "bus.spice").read_text())
+    text = netlist.bus_names((FOLDER / "bus.spice").read_text())
     lines = text.splitlines()
     assert lines[1] == ".subckt central_five clk d_0_ d_1_ hit_lo_n hit_hi_n VDD VSS"
     assert lines[2].startswith("X0 qn_0_ d_0_ VSS VSS sg13_lv_nmos")
@@ -296,13 +297,13 @@ def test_renaming_of_the_bus_bits():
 
 
 def test_renaming_onto_a_used_name_fails():
-    with pytest.raises(PathError, match="qn_0_"):
-        path.flatten((FOLDER / "clash.spice").read_text())
+    with pytest.raises(NetlistError, match="would join nets: the netlist already has qn_0_"):
+        netlist.bus_names((FOLDER / "clash.spice").read_text())
 
 
 def test_bracket_left_after_renaming_fails():
-    with pytest.raises(PathError, match="bracket"):
-        path.flatten((FOLDER / "nested.spice").read_text())
+    with pytest.raises(NetlistError, match="bracket that no renaming reaches"):
+        netlist.bus_names((FOLDER / "nested.spice").read_text())
 
 
 def test_probe_of_a_net_the_netlist_lacks_fails():

@@ -215,7 +215,7 @@ def test_operating_point_without_vref_fails():
 # Netlist surgery
 
 def small() -> netlist.Subcircuit:
-    return netlist.read(vref.renamed((FOLDER / "small.spice").read_text()), "central_five")
+    return netlist.read(netlist.bus_names((FOLDER / "small.spice").read_text()), "central_five")
 
 
 def coupled_to_vref(cell: netlist.Subcircuit) -> float:
@@ -228,19 +228,19 @@ def coupled_to_vref(cell: netlist.Subcircuit) -> float:
 
 
 def test_brackets_are_renamed():
-    text = vref.renamed((FOLDER / "small.spice").read_text())
+    text = netlist.bus_names((FOLDER / "small.spice").read_text())
     assert ".subckt central_five clk d_0_ d_1_ hit_lo_n hit_hi_n VDD VSS" in text
     assert "X0 qn_0_ d_0_ VDD VDD" in text and "[" not in text
 
 
 @pytest.mark.parametrize("name, message", [
     ("clash.spice", "would join nets: the netlist already has qn_0_"),
-    ("slice.spice", "cannot rename"),
+    ("slice.spice", "bracket that no renaming reaches"),
 ])
 def test_renaming_that_would_mislead_fails(name, message):
     print(f"netlist {name}")
-    with pytest.raises(VrefError, match=message):
-        vref.renamed((FOLDER / name).read_text())
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.bus_names((FOLDER / name).read_text())
 
 
 def test_routed_nets_come_from_the_verilog():
@@ -286,7 +286,7 @@ def test_extra_capacitance_is_added_once():
 
 
 def test_garbled_capacitor_fails():
-    cell = netlist.read(vref.renamed((FOLDER / "garbled_capacitor.spice").read_text()), "central_five")
+    cell = netlist.read(netlist.bus_names((FOLDER / "garbled_capacitor.spice").read_text()), "central_five")
     with pytest.raises(VrefError, match="can't read the value of the capacitor Cw1"):
         vref.crossings(cell, vref.routed_nets())
 
@@ -294,7 +294,7 @@ def test_garbled_capacitor_fails():
 def test_flop_masters_are_found_in_the_block():
     if not BLOCK.is_file():
         pytest.fail(f"no extracted block {BLOCK}; run signoff extract signoff/kodyn.toml central_five")
-    cell = netlist.read(vref.renamed(BLOCK.read_text()), "central_five")
+    cell = netlist.read(netlist.bus_names(BLOCK.read_text()), "central_five")
     found = vref.masters(cell, 1.32)
     assert len(found) == 18
     assert found["xlaunch7_m1"] == 1.32 and found["xcapture_m0"] == 0.0

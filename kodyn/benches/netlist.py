@@ -164,3 +164,35 @@ def rewire(found: Device, old: str, new: str, terminals=(0, 2)) -> None:
             moved = True
     if not moved:
         raise NetlistError(f"{found.name} has no terminal on {old}")
+
+
+# Name bus bits for ngspice
+
+BUS_BIT = re.compile(r"(?<![\w\[\]])([A-Za-z_][\w.$#]*)\[(\d+)\]")
+
+
+def bus_name(name: str) -> str:
+    """A bus bit name[k] as name_k_, since ngspice reads no brackets in v(); other names stay."""
+    renamed = BUS_BIT.sub(r"\1_\2_", name)
+    if "[" in renamed or "]" in renamed:
+        raise NetlistError(f"{name!r} is neither a plain name nor a bus bit name[k]")
+    return renamed
+
+
+def bus_names(text: str) -> str:
+    """The netlist with every bus bit name[k] written name_k_, comment lines as they are.
+
+    A new name that the netlist already holds would join two nets, so it fails, and so does a bracket left over.
+    """
+    lines = text.splitlines()
+    body = [line for line in lines if not line.lstrip().startswith("*")]
+    taken = {word.lower() for line in body for word in re.split(r"[\s=()]+", line) if word}
+    clashes = sorted({f"{stem}_{index}_" for line in body for stem, index in BUS_BIT.findall(line)
+                      if f"{stem}_{index}_".lower() in taken})
+    if clashes:
+        raise NetlistError(f"renaming brackets would join nets: the netlist already has {', '.join(clashes)}")
+    renamed = [line if line.lstrip().startswith("*") else BUS_BIT.sub(r"\1_\2_", line) for line in lines]
+    left = [line for line in logical_lines("\n".join(renamed)) if "[" in line or "]" in line]
+    if left:
+        raise NetlistError(f"a bracket that no renaming reaches is left in: {left[0][:80]}")
+    return "\n".join(renamed) + "\n"

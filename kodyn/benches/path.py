@@ -59,8 +59,6 @@ CELLS = ROOT / "build" / "extracted"
 SUPPLIES = {"vdd", "vss", "vref"}
 
 MISSING = re.compile(r"is not available or has zero length")
-BRACKET = re.compile(r"(?<!\S)([^\s\[\]]+)\[(\d+)\](?!\S)")
-COMMENT = re.compile(r"\s*\*")
 DRIVER = re.compile(r"QN(\d+)")
 INPUT = re.compile(r"D(\d+)")
 GATE_INPUT = re.compile(r"A\d+")
@@ -69,40 +67,6 @@ BIT = re.compile(r"d\[(\d+)\]")
 
 class PathError(RuntimeError):
     pass
-
-
-# Rename bus bits
-
-def flat_name(name: str) -> str:
-    """A bus bit name[k] as name_k_, which ngspice can probe inside a subcircuit."""
-    match = BRACKET.fullmatch(name)
-    if match:
-        return f"{match.group(1)}_{match.group(2)}_"
-    if "[" in name or "]" in name:
-        raise PathError(f"{name!r} is no bus bit of the form name[k]")
-    return name
-
-
-def flatten(text: str) -> str:
-    """The netlist with every name[k] written name_k_, refused when a new name is taken already."""
-    taken = {word.lower() for word in text.split()}
-
-    def rename(match: re.Match) -> str:
-        new = flat_name(match.group(0))
-        if new.lower() in taken:
-            raise PathError(f"renaming {match.group(0)} gives {new}, which the netlist uses already")
-        return new
-
-    lines = []
-    for line in text.splitlines():
-        if COMMENT.match(line):
-            lines.append(line)
-            continue
-        line = BRACKET.sub(rename, line)
-        if "[" in line or "]" in line:
-            raise PathError(f"a bracket is left after renaming in {line.strip()[:80]!r}")
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 # Map pins to nets
@@ -633,7 +597,7 @@ class Block:
     ports: list[str]
 
     def probe(self, net: str) -> str:
-        flat = flat_name(net).lower()
+        flat = netlist.bus_name(net).lower()
         if flat in (port.lower() for port in self.ports):
             return f"v({flat})"
         if flat not in {word.lower() for word in self.text.split()}:
@@ -644,7 +608,7 @@ class Block:
 def read_block(path: Path) -> Block:
     if not path.is_file():
         raise PathError(f"no netlist {path}")
-    text = flatten(path.read_text())
+    text = netlist.bus_names(path.read_text())
     heads = [line for line in netlist.logical_lines(text) if re.match(rf"\.subckt\s+{CELL}(\s|$)", line, re.IGNORECASE)]
     if len(heads) != 1:
         raise PathError(f"the netlist has {len(heads)} .subckt {CELL}, not one")
@@ -654,7 +618,7 @@ def read_block(path: Path) -> Block:
 def port_nodes(ports: list[str]) -> list[str]:
     """The deck's node for each port of the renamed block."""
     known = {"clk": "clk", "hit_lo_n": "hit_lo_n", "hit_hi_n": "hit_hi_n", "vdd": SUPPLY, "vss": "0"}
-    known |= {flat_name(f"d[{bit}]"): flat_name(f"d[{bit}]") for bit in range(BITS)}
+    known |= {netlist.bus_name(f"d[{bit}]"): netlist.bus_name(f"d[{bit}]") for bit in range(BITS)}
     nodes = []
     for port in ports:
         if port.lower() not in known:
@@ -758,7 +722,7 @@ def deck(setup: Setup, copy: Path, ports: list[str], values: list[int], vectors:
         f'.include "{copy}"',
         f"{SUPPLY} {SUPPLY} 0 {setup.vdd:.10g}",
         f"vclk clk 0 {clock_wave(values, setup.vdd)}",
-        *(f"vd{bit} {flat_name(f'd[{bit}]')} 0 {data_wave(values, bit, setup.vdd)}" for bit in range(BITS)),
+        *(f"vd{bit} {netlist.bus_name(f'd[{bit}]')} 0 {data_wave(values, bit, setup.vdd)}" for bit in range(BITS)),
         f"{INSTANCE} {' '.join(port_nodes(ports))} {CELL}",
         ".option klu",
         ".control",

@@ -62,7 +62,6 @@ SAME_STATE = 1e-3
 RUN_SECONDS = 900
 PROGRESS_SECONDS = 15
 PROGRESS = re.compile(r"Reference value\s*:\s*(\S+)")
-BRACKETED = re.compile(r"(?<![\w\[\]])([A-Za-z_][\w.$#]*)\[(\d+)\]")
 
 
 class VrefError(RuntimeError):
@@ -70,23 +69,6 @@ class VrefError(RuntimeError):
 
 
 # Netlist
-
-def renamed(text: str) -> str:
-    """The netlist with every name[k] written name_k_, since ngspice reads no brackets in v().
-
-    A new name that the netlist already holds would join two nets, so it fails.
-    """
-    taken = {word.lower() for word in re.split(r"[\s=()]+", text) if word}
-    clashes = sorted({f"{stem}_{index}_" for stem, index in BRACKETED.findall(text)
-                      if f"{stem}_{index}_".lower() in taken})
-    if clashes:
-        raise VrefError(f"renaming brackets would join nets: the netlist already has {', '.join(clashes)}")
-    text = BRACKETED.sub(r"\1_\2_", text)
-    left = [line for line in netlist.logical_lines(text) if "[" in line or "]" in line]
-    if left:
-        raise VrefError(f"a bracket that the bench cannot rename is left in: {left[0][:80]}")
-    return text
-
 
 def routed_nets(source: Path = VERILOG) -> set[str]:
     """The block's inputs, outputs and wires, bit by bit and in lower case, without the supplies and VREF."""
@@ -106,7 +88,7 @@ def routed_nets(source: Path = VERILOG) -> set[str]:
                 nets.add(name)
     if not nets:
         raise VrefError(f"{source} declares no net")
-    return {BRACKETED.sub(r"\1_\2_", name).lower() for name in nets if name.lower() not in SUPPLIES}
+    return {netlist.bus_name(name).lower() for name in nets if name.lower() not in SUPPLIES}
 
 
 def capacitor(line: str) -> tuple[str, str, float] | None:
@@ -289,7 +271,7 @@ def block_copy(setup: Setup, report=print) -> tuple[Subcircuit, dict[str, float]
     """The renamed block, as built or held still, with any extra capacitance, and its crossings as extracted."""
     if not setup.netlist.is_file():
         raise VrefError(f"no netlist {setup.netlist}")
-    cell = netlist.read(renamed(setup.netlist.read_text()), CELL)
+    cell = netlist.read(netlist.bus_names(setup.netlist.read_text()), CELL)
     if not cell.has(NET):
         raise VrefError(f"{CELL} in {setup.netlist} has no net {NET}")
     routed = routed_nets()
