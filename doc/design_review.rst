@@ -18,7 +18,7 @@ The last column names the test or run that covers each case and, in parentheses,
      - The path check set the OpenSTA register-to-register path (Q, A to Y, D) against a circuit in which D moves only after evaluate starts, half a period later. The two arrivals differed by hundreds of times the 5% or 2 ps limit of the specification at both corners.
      - high
      - Both tools measure two segments from the same clock edge. Falling clk runs through INV_X4 and the domino gates to the capture D pin, and rising clk runs through the launch flop to the domino input. The domino input setup check holds Q to A.
-     - Path bench (signoff bench ``path``) on the extracted routed block, row ``path_agreement`` at typ and slow (step 7). The clock segment agrees within 0.28 and 0.38 of its bound, and the launch segment misses at 1.32 and 1.34, because the routing over the launch flop loads its inner clock nets, so the row stays open. Tests in ``tests/test_path_bench.py``
+     - Path bench (signoff bench ``path``) on the extracted routed block, row ``path_agreement`` at typ and slow (step 7). The clock segment agrees within 0.28 and 0.38 of its bound, and the launch segment misses at 1.32 and 1.34, because the routing over the launch flop loads its inner clock nets, so the row stays open (signoff at 355af92). Tests in ``tests/test_path_bench.py``
    * - 2
      - Fed from Q, a CCD gate computes the AND of the bits, so 0x0000 read as a hit and 0xFFFF as none, while the SFLD paths computed the OR.
      - high
@@ -33,7 +33,7 @@ The last column names the test or run that covers each case and, in parentheses,
      - A 2 ns domino bench period cannot hold a CCD evaluation. The best CCDOR16 delay was 0.73 ns at typ and 1.66 ns at slow, so at slow the output had not crossed 50% when pre-charge began, and no pulse that fits in 1 ns reached unity gain.
      - high
      - The domino bench runs at a 12 ns period and the diode sweep at 40 ns. The noise pulse width lets both gate types cross at typ, and UNG above VDD is a reported figure. The block period row is 10 ns at the three Liberty corners, with 5 ns as a stretch row.
-     - Domino, ung and diode benches (step 8). Row ``block_period``, met by the path bench at the three Liberty corners with 3.332 ns at slow (step 7)
+     - Domino, ung and diode benches (step 8). Row ``block_period``, met by the path bench at the three Liberty corners with 3.332 ns at slow (step 7, signoff at 355af92)
    * - 5
      - The CI budget did not close on two cores. ngspice start-up with the OSDI models took 4.7 s and a transient point 0.22 to 0.34 s, which put characterisation alone at 93 to 142 core-minutes (47 to 71 minutes on two cores). Fault builds characterised CCDOR8 again.
      - high
@@ -63,7 +63,7 @@ The last column names the test or run that covers each case and, in parentheses,
      - With clk stopped high, each SFLD gate fights its pre-charge device (80 uA with one leg on, 190 uA with eight), about 1 mA for the block at the fast corner. The second SFLD stage breaks the input rule too, and with the keeper fault of finding 3 neither clock level was a safe stop state.
      - medium
      - The stop state is clk low (evaluate), which the keeper rows make safe. The current parked high is a reported stretch row, and the architecture states that the second stage breaks the input rule.
-     - Row ``block_parked_high`` of the path bench, a stretch row, met at every corner with 20 to 354 nA (step 7). Keeper rows (steps 3 and 8)
+     - Row ``block_parked_high`` of the path bench, a stretch row, met at every corner with 20 to 354 nA (step 7, signoff at 355af92). Keeper rows (steps 3 and 8)
    * - 11
      - Agreement within 10 mV between sweep and bisection means nothing without a stated sweep step. The output latches, so the response is a step and the interpolated crossing can be off by about 0.6 of a sweep step.
      - medium
@@ -96,7 +96,7 @@ Two more cases were found after step 1 by reading the plan and the specification
      - VREF was routed as an ordinary signal net, so only its pins lay on the reserved Metal3 track and the router could run other nets on that track or beside it. A 1.2 V edge on a flop output running 50 um beside VREF couples about 5 fF (0.1 fF/um) into the roughly 50 fF of the net and moves VREF by about 110 mV, which is the whole leg margin at the subthreshold slope of Mk2. The ripple row, measured on CCDREF and the CCD gates alone, still read below 10 mV.
      - high
      - VREF is pre-routed as a second supply net on the reserved Metal3 track of every row, and the tracks beside it are blocked to other nets. The vref bench runs on the extracted routed block with the crossing nets switching. A trial in OpenROAD routed with no signal wire on those three tracks.
-     - Every cell that has VREF carries it as a Metal3 pin along the reserved track over the whole cell width, and the LEF writer refuses a VREF pin that does not run along it (LEF writer test cases ``vref_short`` and ``vref_off_track``, step 3). VREF pre-routed on its track by ``flow/pdn.tcl``, and ``python -m kodyn.vref_tracks`` after every merge, which fails on any signal Metal3 on the VREF track or the track beside it (``tests/test_vref_tracks.py``, step 6). Vref bench (signoff bench ``vref``) on the extracted routed block with the crossing nets switching, row ``vref_ripple`` (step 7). The 56 routed nets that cross VREF couple 18.6 fF into it and move it by 45 to 136 mV, so the row stays open. The second simulation in ``tests/test_vref_bench.py`` holds the crossing nets still and gives 11.2 mV at ff against 135.9 mV
+     - Every cell that has VREF carries it as a Metal3 pin along the reserved track over the whole cell width, and the LEF writer refuses a VREF pin that does not run along it (LEF writer test cases ``vref_short`` and ``vref_off_track``, step 3). VREF pre-routed on its track by ``flow/pdn.tcl``, and ``python -m kodyn.vref_tracks`` after every merge, which fails on any signal Metal3 on the VREF track or the track beside it (``tests/test_vref_tracks.py``, step 6). Vref bench (signoff bench ``vref``) on the extracted routed block with the crossing nets switching, row ``vref_ripple`` (step 7). The 56 routed nets that cross VREF couple 18.6 fF into it and move it by 45 to 136 mV, so the row stays open (signoff at 355af92). The second simulation in ``tests/test_vref_bench.py`` holds the crossing nets still and gives 11.2 mV at ff against 135.9 mV (``pytest -s`` at 5320e03)
    * - 14
      - The ung agreement rows passed when neither method found a crossing. A pulse width that trips a gate at typ can miss it at slow, where the delay is more than twice as long. Sweep and bisection then both report UNG above VDD, their difference is 0 mV, and the row passes with no UNG measured. A disconnected noise source passes the same way.
      - high
@@ -131,7 +131,7 @@ The changes made after step 1 (the VREF pre-route, the block as a cell of its ow
      - A CD sized from the typical ripple fails at the fast corner. With CD 8/1 um the ripple was 9.4 mV at typ and 11.5 mV at ff, before any routed crossing. Note that VREF sits at only 0.05 to 0.2 V, so an nMOS capacitor with its gate on VREF works in depletion.
      - medium
      - CD is sized at ff and leaves room for the routed crossings. The sizing trial of step 3 is given in the table below, and the cell takes CD = 1.4/24 um.
-     - CD sizing trial at ff (step 3). Row ``vref_ripple`` of the vref bench on the extracted routed block (step 7), which misses at every corner (135.9 mV at ff) because of the routed crossings, and stays open. With the crossings held still the ripple is 11.2 mV at ff
+     - CD sizing trial at ff (step 3). Row ``vref_ripple`` of the vref bench on the extracted routed block (step 7), which misses at every corner (135.9 mV at ff, signoff at 355af92) because of the routed crossings, and stays open. With the crossings held still the ripple is 11.2 mV at ff (``pytest -s`` at 5320e03)
    * - 18
      - The path bench is a command bench, which signoff runs at all five corners, but OpenSTA has no Liberty at fs and sf. The run would fail there and be void. The parked-current row names no corners, so it is judged at all five.
      - low
@@ -182,7 +182,7 @@ A speed trial changed the CCD gate to an output chain of three inverters with th
      - With Mk2 next to DYN, its drain swings with DYN and kicks VREF through the gate-drain capacitance. Four CCDOR16 moved VREF by 36.9 mV at ff with CD 8/1 um (11.5 mV before the change), and the two CCDOR8 of the central-five block moved it by 13.3 mV with CD 12/1 um. The routed block would fail the 10 mV row.
      - high
      - Mk1 is placed next to DYN again, which gave 18.4 mV at ff with CD 8/1 um at a cost of about 5% in delay. CD is sized for that kick at ff.
-     - Mk1 next to DYN in CCDOR8 (step 3). CD sized at ff (step 3). Row ``vref_ripple`` (step 7), open. With the routed crossings held still, the two CCDOR8 and the clocks of the block move VREF by 11.2 mV at ff with CD 1.4/24 um, just past the row
+     - Mk1 next to DYN in CCDOR8 (step 3). CD sized at ff (step 3). Row ``vref_ripple`` (step 7), open. With the routed crossings held still, the two CCDOR8 and the clocks of the block move VREF by 11.2 mV at ff with CD 1.4/24 um (``pytest -s`` at 5320e03), just past the row
    * - 21
      - The first output inverter (0.45/0.15 um) switched at 0.472 VDD at fs and 0.494 VDD at ff. The keeper margin of CCDOR16 at fs read 3.00 only because DYNB sat at 0.18 V with DYN at VDD/2, and it fell to 1.66 when DYN rose by a further 12 mV.
      - medium
