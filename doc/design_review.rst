@@ -199,7 +199,7 @@ The review found no fault in the M1 cut (0.605 to 0.652 VDD cut against 0.458 to
 Hold state of the CCD gate
 --------------------------
 
-A schematic trial of step 3 showed one more case, which concerns the keeper bench.
+A schematic trial of step 3 showed the first case below, which concerns the keeper bench. The kit's mismatch samples of the extracted gate showed the second.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +213,10 @@ A schematic trial of step 3 showed one more case, which concerns the keeper benc
      - medium
      - The keeper bench reaches every DC point by a DC sweep of CLK from low to high, which is the path that the circuit takes into evaluate.
      - Keeper bench test of a sweep that stops short of the hold state, which must fail (step 3)
+   * - With mismatch, CCDOR8 with every input high lost its hold and gave a false hit, in the stop state and in a slow evaluate phase.
+     - medium
+     - None yet. The documents state it.
+     - Monte Carlo on the mirror (next release)
 
 Input setup of the CCD gate
 ---------------------------

@@ -2,7 +2,7 @@
 
 kodyn is a cell library for IHP SG13G2 built around the current-comparison domino (CCD) OR gate, together with the hit-detect block that uses it. The cells sit on a template of their own, 12 tracks high, which does not abut the kit's standard cells. Every cell is drawn from Python source with the kit's SG13_dev PCells, checked against a schematic that is kept apart from the layout, and judged by the project's sign-off command.
 
-This release holds the template, the LEF writer, the characteriser, the keeper, path and vref benches and six cells, which are the central five (CCDOR8, CCDREF, DFF2, INV_X4 and TAP) and FILL. Every cell has its LEF, its Liberty at three corners and its Verilog model with a specify block. CCDOR8 and its bias cell CCDREF pass the drawn checks, the logic and Liberty checks and the keeper rows at every corner. Two items of signoff's arcs check on CCDOR8 stay open as faults of signoff itself, with an own test in their place. DFF2, the dual-bit flop with one clock buffer, passes every check of `signoff` with its setup, hold, clock-to-output and pulse-width arcs. The central-five block, which registers 16 bits and ORs each byte with a CCDOR8, is placed and routed by OpenROAD with VREF pre-routed, passes signoff's routed check and its checks as a cell of its own, and is timed by OpenSTA at three corners. The path bench holds its period and hold slack at the three Liberty corners. Two rows of the block stay open: its launch flop is about 7% slower in ngspice than OpenSTA says, and the routed nets that cross VREF move it by up to 136 mV against a row of 10 mV (`signoff run signoff/kodyn.toml --only spec` at 355af92, described in doc/block.md). CCDOR16, the SFLD gates, DFF1, DFF4 and the full block follow. Everything that is not built yet is listed in `signoff/pending`.
+This release holds the template, the LEF writer, the characteriser, the keeper, path and vref benches and six cells, which are the central five (CCDOR8, CCDREF, DFF2, INV_X4 and TAP) and FILL. Every cell has its LEF, its Liberty at three corners and its Verilog model with a specify block. CCDOR8 and its bias cell CCDREF pass the drawn checks, the logic and Liberty checks and the keeper rows at every corner without mismatch. Two items of signoff's arcs check on CCDOR8 stay open as faults of signoff itself, with an own test in their place. DFF2, the dual-bit flop with one clock buffer, passes every check of `signoff` with its setup, hold, clock-to-output and pulse-width arcs. The central-five block, which registers 16 bits and ORs each byte with a CCDOR8, is placed and routed by OpenROAD with VREF pre-routed, passes signoff's routed check and its checks as a cell of its own, and is timed by OpenSTA at three corners. The path bench holds its period and hold slack at the three Liberty corners. Two rows of the block stay open: its launch flop is about 7% slower in ngspice than OpenSTA says, and the routed nets that cross VREF move it by up to 136 mV against a row of 10 mV (`signoff run signoff/kodyn.toml --only spec` at 355af92, described in doc/block.md). CCDOR16, the SFLD gates, DFF1, DFF4 and the full block follow. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Getting started
 

@@ -24,7 +24,7 @@ VREF stays inside the block. It is driven by the CCDREF instance and reaches the
 | reference | CCDREF | drives VREF for both gates |
 | capture | DFF2 | samples both gate outputs on the next rising edge of clk; Q0 is hit_lo_n and Q1 is hit_hi_n |
 
-The input flops launch on the rising edge of clk, while the gates pre-charge, so the gate inputs are stable long before evaluate starts at the falling edge. A gate's output Y falls during evaluate when any bit of its byte is 1, and the capture flop holds that level from the next rising edge. The gates take QN and not Q, because a CCD gate computes the AND of its active-low inputs. With clk stopped low the gates rest in evaluate, held by their keepers, which is the block's stop state.
+The input flops launch on the rising edge of clk, while the gates pre-charge, so the gate inputs are stable long before evaluate starts at the falling edge. A gate's output Y falls during evaluate when any bit of its byte is 1, and the capture flop holds that level from the next rising edge. The gates take QN and not Q, because a CCD gate computes the AND of its active-low inputs. With clk stopped low the gates rest in evaluate, held by their keepers, which is the block's stop state. The stop state is checked without device mismatch, with which a gate has been seen to fall (see CCDOR8 and CCDREF, section Keeper rows).
 
 ## Place and route
 

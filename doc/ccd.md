@@ -19,7 +19,7 @@ In positive logic CCDOR8 computes `Y = !CLK | (A0 & A1 & ... & A7)`, which the V
 
 While CLK is low, Mpre holds node A at VDD and Mdis holds DYN low. When CLK rises, a low input turns its pull-up leg on, and current flows from VDD through the diode M1, node A, the leg and Meval to VSS. M2 mirrors it into DYN, and the three inverters turn the rise of DYN into a fall of Y. With every input high only leakage flows through M1, and the keeper (Mk1 in series with Mk2, whose gate is VREF) holds DYN low. Mk1 is driven by the first inverter and sits next to DYN, so that Mk2's drain does not swing with DYN and kick VREF.
 
-CCDREF copies the pull-up leakage of the widest gate it serves (M7, 2.4 um wide, behind a copy of M1 and Meval), mirrors it through M5 into the diode M3, and so sets VREF. Mk2 and M3 have the same channel length, so the keeper current follows the leakage over every corner. CD holds VREF against the kicks of the keepers.
+CCDREF copies the pull-up leakage of the widest gate it serves (M7, 2.4 um wide, behind a copy of M1 and Meval), mirrors it through M5 into the diode M3, and so sets VREF. Mk2 and M3 have the same channel length, so the keeper current follows the leakage over every corner, though not over device mismatch (see Keeper rows). CD holds VREF against the kicks of the keepers.
 
 ## Device sizes
 
@@ -72,6 +72,8 @@ These figures come from the signoff run of the CI run on a clean clone on 2026-1
 | fast_1p32V_m40C | 1.00000 | 4.96 | 222896 | 0.482 | 0.524 |
 | fs_1p20V_125C | 0.99999 | 5.56 | 1270 | 0.461 | 0.506 |
 | sf_1p20V_125C | 1.00000 | 4.81 | 392 | 0.464 | 0.571 |
+
+These rows are judged at the corners without device mismatch. With mismatch, CCDOR8 has been seen to lose its hold with every input high and give a false hit, both in the stop state and in the evaluate phase of a slow clock. Monte Carlo on the mirror is planned for the next release.
 
 The keeper margin is the lesser of two readings. At fast_1p32V_m40C it was the reading with Mk1's gate forced to VDD, and at the other corners the reading with DYNB from the first inverter. The tightest figures are the switching point at fs_1p20V_125C (1% above its limit), the clamp at fast_1p32V_m40C (4% below its limit) and the keeper margin at sf_1p20V_125C. Note that the first inverter's pMOS must stay one finger of 0.80 um or grow, because in a test netlist with that pMOS split into two fingers of 0.40 um the switching point at fs fell to 0.501 VDD.
 
